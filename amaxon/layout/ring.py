@@ -1,0 +1,56 @@
+# ==============================================================================
+# ring.py    P-tap guard ring around a cell
+# ==============================================================================
+
+from typing import NamedTuple
+
+from amaxon.layout.geometry import Rect
+
+# Ring cross-section, nm
+WIDTH         = 600
+CONTACT       = 170
+CORNER_MARGIN = 200
+
+
+class Sides(NamedTuple):
+    bottom: Rect
+    top:    Rect
+    left:   Rect
+    right:  Rect
+
+
+def sides(inner, width):
+    """The four sides of a ring of the given width around inner."""
+    outer = inner.grown(width)
+    return Sides(bottom = Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+                 top    = Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+                 left   = Rect(outer.x0, inner.y0, inner.x0, inner.y1),
+                 right  = Rect(inner.x1, inner.y0, outer.x1, inner.y1))
+
+
+def contact_strip(side, inner):
+    """A contact strip along the middle of a side, short of the corners."""
+    x, y = side.centre
+    if side.width > side.height:
+        return Rect(inner.x0 + CORNER_MARGIN, y - CONTACT // 2,
+                    inner.x1 - CORNER_MARGIN, y - CONTACT // 2 + CONTACT)
+    return Rect(x - CONTACT // 2, inner.y0 + CORNER_MARGIN,
+                x - CONTACT // 2 + CONTACT, inner.y1 - CORNER_MARGIN)
+
+
+def draw_ring(canvas, inner):
+    """Tap, contacts, local interconnect and metal1 all round inner.
+
+    Returns the sides, each of which is also the ring's metal1 there.
+    """
+    ring = sides(inner, WIDTH)
+    for side in ring:
+        canvas.paint("psubdiff", side)
+        canvas.paint("locali", side)
+        canvas.paint("metal1", side)
+
+        # Contacts
+        strip = contact_strip(side, inner)
+        canvas.paint("psubdiffcont", strip)
+        canvas.paint("viali", strip)
+    return ring

@@ -1,0 +1,7 @@
+# ==============================================================================
+# __init__.py    Measurements on simulation results
+# ==============================================================================
+
+
+class MeasureError(Exception):
+    """A measurement that could not be made."""

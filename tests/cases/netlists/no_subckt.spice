@@ -1,0 +1,7 @@
+* ==============================================================================
+* no_subckt.spice    Devices at top level, written without top_subckt
+* ==============================================================================
+**.subckt flat A B VSS
+XM1 A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 m=1
+**.ends
+.end

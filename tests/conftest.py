@@ -1,0 +1,12 @@
+# ==============================================================================
+# conftest.py    Shared test fixtures
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+
+@pytest.fixture
+def root():
+    return Path(__file__).resolve().parent.parent

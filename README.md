@@ -1,0 +1,69 @@
+# amaxon
+
+## 1 Design
+
+amaxon is a Python library that draws Magic layouts of analog primitives on
+the sky130A PDK and builds nanowatt neuromorphic blocks from them. Device sizes
+are taken from the xschem netlist of each cell, and the Python recipes hold
+placement and wiring only.
+
+The first block is `pulse_ring`, a ring of six leaky neurons joined by
+charge-packet synapses, in which exactly one spike circulates. It is meant as a
+low-rate wake-up or six-phase pattern generator. Its cells are listed in the
+table below.
+
+| Cell         | Contents                                          |
+|--------------|---------------------------------------------------|
+| `neuron`     | synapse, membrane, leak, two amplifier stages, feedback, reset and output buffers |
+| `ring_bias`  | bias mirrors, stage replica, dc-level sensing and integrator, seed offset |
+| `pulse_ring` | six `neuron`, one `ring_bias`, guard ring and pins |
+
+Every device is a 3.3 V part of sky130A. The specification of the ring, with
+its corners and limits, is `signoff/pulse_ring.limits.toml`.
+
+## 2 Tools
+
+The tools below must be installed. The PDK is found through `$PDK_ROOT`.
+
+| Tool       | Use                                               |
+|------------|---------------------------------------------------|
+| `signoff`  | the machine's sign-off command, which judges the built views |
+| xschem     | schematics and netlists                           |
+| Magic      | layout, in batch                                  |
+| ngspice    | simulation of the benches                         |
+| Python     | 3.11 or later, with numpy and pytest              |
+| GNU make   | the build                                         |
+
+## 3 Use
+
+Two commands are needed on a fresh machine. Each installs the Python packages
+that it uses.
+
+| Command     | Action                                             |
+|-------------|----------------------------------------------------|
+| `make`      | builds every view from source (xschem netlists, then layouts) and runs `signoff run` on each configuration |
+| `make test` | runs the tests                                     |
+
+The steps of `make` can also be run on their own as `make netlists`,
+`make layout` and `make signoff`. Generated files are written to `build/`,
+which is never committed, and `make clean` removes it.
+
+## 4 Sign-off
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every check that failed is listed in `signoff/pending`, which holds
+the open items of the project with a reason for each. The report of a run is
+written to `build/signoff/pulse_ring/report.json`.
+
+## 5 Repository
+
+The repository is laid out as shown below.
+
+| Path       | Contents                                                  |
+|------------|-----------------------------------------------------------|
+| `amaxon/`  | the Python package (Magic writer, netlist reader, kit data, layout helpers, cell recipes, measurements) |
+| `xschem/`  | schematics and symbols, with the `xschemrc`               |
+| `benches/` | ngspice decks and their scripts                           |
+| `signoff/` | sign-off configuration, locked limits files and `pending` |
+| `tests/`   | pytest, with own inputs in `cases/`, taken files in `fixtures/` and fault patches in `faults/` |
+| `doc/`     | datasheet and design review                               |
