@@ -331,7 +331,7 @@ C {lab_pin.sym} 1520 600 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CM model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l109 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 0 930 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=CFB model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=CFB model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l111 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 300 930 0 0 {name=l112 sig_type=std_logic lab=PULSE}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=IN}
