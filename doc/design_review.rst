@@ -122,7 +122,7 @@ Their fixes are part of *amaxon Architecture* as it now stands.
      - Readiness lies between 2 td and 5 td from spike start, capped at
        3.5 td by R11. The transfer bench prints the readiness time.
      - transfer bench, readiness at 3 corners
-     - built (readiness printed by the transfer bench)
+     - listed miss (the transfer testbench finds the neuron ready at its own spike end, below 2 td)
    * - R7
      - A figure held only by a maximum passes whenever it comes out negative.
        The DC slope at B (1e-17 to 1e-7) went negative at about 10 % of the
@@ -188,7 +188,7 @@ Their fixes are part of *amaxon Architecture* as it now stands.
      - Cfb is sized from Cfb VDD > ISYN tw + (Cm + Cfb)(h + dVrec), about
        90 fF, with IRST about 2.6 ISYN.
      - transfer bench, readiness at 3 corners
-     - built (readiness printed by the transfer bench)
+     - listed miss (a kick at the spike end fires the neuron, so the Cfb step is too small)
    * - R13
      - Subtracting the folded current from the replica current moves VB with
        the logarithm of what remains, and B needs 97 % to 99.6 % of it steered.
@@ -305,3 +305,36 @@ not yet part of the plan.
 This section records each place where a measurement moved the design away from
 *amaxon Architecture*, with the plan value, the measured value and the run that
 showed it.
+
+The changes made while the neuron was built are listed below. The figures are
+from `signoff run signoff/pulse_ring.toml` (transfer testbench on the extracted
+neuron, corners tt, ss_cold and ff_hot) unless the row names a schematic run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 34 18
+
+   * - Change
+     - Plan
+     - Measured
+     - Run
+   * - M1 stage load is a diode-connected pMOS behind a current limiter; M2
+       stage load is a weak current source in parallel with two stacked
+       nMOS diodes behind a limiter
+     - current source in parallel with a diode-connected share
+     - with the plan's load the slope after the knee falls to 1.0 to 1.2,
+       so the gain region has no upper edge. The new loads give a gain region
+       of 130.9 mV (tt), 103.2 mV (ss_cold) and 167.8 mV (ff_hot)
+     - transfer testbench, extracted neuron
+   * - Cfb is driven from the buffered pulse (node PULSE), not from the
+       amplifier output
+     - Cfb from the spike node to the membrane
+     - the bounded-gain output can sink only the weak source current, so with
+       Cfb on it the spike stretched to about 110 us while the membrane was
+       held by the leak
+     - schematic transient at tt, VB 0.40 V
+   * - Leak gate biased from its own port VL
+     - leak biased to VB
+     - a leak gate tied to a fixed bias does not track VB; VL is VB plus one
+       leak Vgs and is made by ring_bias
+     - none (design choice)
