@@ -338,3 +338,53 @@ neuron, corners tt, ss_cold and ff_hot) unless the row names a schematic run.
      - a leak gate tied to a fixed bias does not track VB; VL is VB plus one
        leak Vgs and is made by ring_bias
      - none (design choice)
+
+-------------------------------------
+4  Review of the neuron change
+-------------------------------------
+
+One reviewer with no part in the change was given the specification, the plan
+and a description of the change with its measured figures. The risks it raised
+are listed below. None of them is fixed yet, and each stays open with the
+neuron's readiness miss or with the ring_bias work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 12 28
+
+   * - ID
+     - Risk and failing case
+     - Severity
+     - State
+   * - N1
+     - The spike ends only when the amplifier output discharges through its
+       weak source, so extraction sets the spike width (3.1 to 4.8 td) and
+       readiness can pass 3.5 td.
+     - critical
+     - listed miss (neuron readiness)
+   * - N2
+     - The leak is exponential below VB, so recovery is almost instant and
+       readiness falls below 2 td; the Cfb step can take the membrane below
+       ground at ff_hot.
+     - critical
+     - listed miss (neuron readiness)
+   * - N3
+     - Self-firing now runs through the first buffer, so its trip point,
+       which the replica does not model, sets where a neuron fires.
+     - major
+     - not built yet (ring_bias replica)
+   * - N4
+     - The knee is set by M2 and the NB source, which an M1-only replica does
+       not track, and the m1_wide shift may stay inside the gain region.
+     - major
+     - not built yet (ring_bias replica, faults)
+   * - N5
+     - VL must follow VB after RSH through the descent, and the seed needs its
+       own leak bias above VB1.
+     - major
+     - not built yet (ring_bias)
+   * - N6
+     - The limiters add current while the spike is high, and the long
+       extracted spike raises the duty.
+     - minor
+     - not built yet (startup bench)
