@@ -19,7 +19,7 @@ SHELL       := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 .NOTPARALLEL:
-.PHONY: all install netlists layout signoff test lock clean
+.PHONY: all install netlists layout extract signoff test lock clean
 
 all: install netlists layout signoff
 
@@ -50,6 +50,11 @@ build/xschem/%.spice: xschem/%.sch $(SOURCES)
 layout: netlists
 	for cell in $(LAYOUTS); do $(PYTHON) -m amaxon.build $$cell; done
 
+# Extracted netlists, read by the hand-calculation tests
+extract: layout
+	signoff extract $(CONFIG) $(LAYOUTS)
+	for cell in $(LAYOUTS); do test -s build/extracted/$$cell.spice; done
+
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
@@ -57,7 +62,7 @@ layout: netlists
 signoff:
 	signoff run $(CONFIG)
 
-test: install
+test: install extract
 	$(PYTHON) -m pytest -q tests
 
 # Locked specification, not run by CI

@@ -219,3 +219,73 @@ def shortest_firing_delay(fires, low, high, steps):
         else:
             low = middle
     return high
+
+
+# ------------------------------------------------------------------------------
+# Firing point, ratios and ramps
+# ------------------------------------------------------------------------------
+
+def rising_crossing(vin, vout, level):
+    """Lowest vin at which vout rises through level, interpolated."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vin.shape != vout.shape or vin.size < 2:
+        raise MeasureError("crossing needs two equal one-dimensional arrays "
+                           "of at least 2 points")
+    if not (np.isfinite(vin).all() and np.isfinite(vout).all()
+            and math.isfinite(level)):
+        raise MeasureError("crossing input holds a value that is not finite")
+
+    order = np.argsort(vin, kind="stable")
+    vin, vout = vin[order], vout[order]
+    above = vout >= level
+    if above[0]:
+        raise MeasureError(f"output already at or above {level} V at the "
+                           f"sweep start ({vin[0]} V)")
+    found = np.flatnonzero(~above[:-1] & above[1:])
+    if not found.size:
+        raise MeasureError(f"output never rises through {level} V")
+
+    index = int(found[0])
+    fraction = (level - vout[index]) / (vout[index + 1] - vout[index])
+    return float(vin[index] + fraction * (vin[index + 1] - vin[index]))
+
+
+def ratio(value, reference):
+    """value / reference for two positive, finite figures."""
+    value, reference = float(value), float(reference)
+    for figure in (value, reference):
+        if not (math.isfinite(figure) and figure > 0):
+            raise MeasureError(f"ratio of {value!r} to {reference!r}: both "
+                               "must be positive and finite")
+    return value / reference
+
+
+def bisection_steps(span, resolution):
+    """Halvings that take a bracket of span below resolution."""
+    span, resolution = float(span), float(resolution)
+    if not (math.isfinite(span) and math.isfinite(resolution)
+            and span > 0 and resolution > 0):
+        raise MeasureError(f"bracket {span!r} and resolution {resolution!r} "
+                           "must be positive and finite")
+    if span <= resolution:
+        return 0
+    return math.ceil(math.log2(span / resolution))
+
+
+def ramp_slope(time, wave, start, stop):
+    """Least-squares slope of wave between two times, in V/s."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape:
+        raise MeasureError("ramp needs two equal one-dimensional arrays")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise MeasureError(f"ramp window {start!r} to {stop!r} is not an "
+                           "increasing pair of finite times")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 5:
+        raise MeasureError(f"ramp window {start:.6g} s to {stop:.6g} s holds "
+                           f"{int(inside.sum())} points, at least 5 needed")
+    if not (np.isfinite(time[inside]).all() and np.isfinite(wave[inside]).all()):
+        raise MeasureError("ramp window holds a value that is not finite")
+    return float(np.polyfit(time[inside], wave[inside], 1)[0])

@@ -1,5 +1,5 @@
 # ==============================================================================
-# run.py    Transfer testbench of one extracted neuron
+# run.py    Transfer and timing testbench of the neuron
 # ==============================================================================
 
 import os
@@ -13,23 +13,31 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from amaxon.measure import MeasureError                                  # noqa: E402
-from amaxon.measure.transfer import (find_regions, read_sweep,          # noqa: E402
-                                     self_firing_point, shortest_firing_delay)
+from amaxon.measure.transfer import (bisection_steps, find_regions,     # noqa: E402
+                                     ramp_slope, ratio, read_sweep,
+                                     rising_crossing, self_firing_point,
+                                     shortest_firing_delay)
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
 
 IBIAS_UNIT   = 5e-9        # A, unit current of NB and PB
-ILEAK        = 0.2e-9      # A, leak gate bias
 THRESHOLD_DV = 0.25        # V, rest below the firing point at B
 MIM_AREA_CAP = 2e-15       # F/um2, kit nominal
 MIM_GROWTH   = 0.15        # um, kit nominal edge growth
 COARSE_STEP  = 1e-3
 FINE_STEP    = 1e-4
 FINE_MARGIN  = 0.03
-BISECTIONS   = 7
 AC_POINT     = 0.5         # share of the gain region below the test point
+FIRST_PACKET = 40e-6       # s, IN width of the first spike
+START        = 20e-6       # s, IN rising edge
+TIME_STEP    = 0.05e-6
+READY_STEP   = 0.02        # td, resolution of the readiness search
+READY_LIMIT  = 6.0         # td, upper end of the readiness search
+RAMP_SETTLE  = 3e-6        # s, after the spike end
+RAMP_DEPTH   = 0.12        # V, below VB where the ramp window closes
+SCHEMATIC    = Path("build/xschem/neuron.spice").resolve()
 
 WORK    = Path(os.environ.get("SIGNOFF_DIR", "build/transfer"))
 HEADER  = os.environ.get("SIGNOFF_HEADER")
@@ -45,20 +53,20 @@ class BenchError(Exception):
 # Decks
 # ------------------------------------------------------------------------------
 
-def preamble(vb):
+def preamble(netlist, vb):
     return f"""* transfer testbench
 .include {HEADER}
-.include {NETLIST}
+.include {netlist}
 .option klu
 vdd  vdd 0 {VDD}
+vdut vdut 0 {VDD}
 ipb  pb 0 {IBIAS_UNIT}
 xpb  pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=0.42 nf=1
 inb  vdd nb {IBIAS_UNIT}
 xnb  nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.42 nf=1
 vvb  vb 0 {vb}
-ivl  vdd vl {ILEAK}
-xvl  vl vl vb 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.42 nf=1
 cout out 0 100f
+xdut in kick out sense vb nb pb vdut 0 neuron
 """
 
 
@@ -73,25 +81,27 @@ def simulate(name, text):
         raise BenchError(f"ngspice failed on {name}")
 
 
-def sweep(name, start, stop, step):
-    simulate(name, preamble(0.4) + f"""vin in 0 0
+def sweep(netlist, name, start, stop, step):
+    """(vmem, spike node, pulse node) of a DC sweep of the membrane."""
+    simulate(name, preamble(netlist, 0.4) + f"""vin in 0 0
 vkick kick 0 0
 vmem xdut.mem 0 0
-xdut in kick out sense vb vl nb pb vdd 0 neuron
 .control
 dc vmem {start} {stop} {step}
-wrdata {name}.txt v(xdut.spk)
+wrdata {name}_spk.txt v(xdut.spk)
+wrdata {name}_pulse.txt v(xdut.pulse)
 .endc
 .end
 """)
-    return read_sweep(WORK / f"{name}.txt")
+    vmem, spike = read_sweep(WORK / f"{name}_spk.txt")
+    _, pulse = read_sweep(WORK / f"{name}_pulse.txt")
+    return vmem, spike, pulse
 
 
-def ac_gain(vmem):
-    simulate("ac", preamble(0.4) + f"""vin in 0 0
+def ac_gain(netlist, vmem):
+    simulate("ac", preamble(netlist, 0.4) + f"""vin in 0 0
 vkick kick 0 0
 vmem xdut.mem 0 dc {vmem} ac 1
-xdut in kick out sense vb vl nb pb vdd 0 neuron
 .control
 ac lin 1 1 1
 let gain = mag(v(xdut.spk))
@@ -122,45 +132,48 @@ def falling(time, wave, level):
     return time[index + 1]
 
 
-def transient(name, vb, in_width, kick_start=None, kick_width=0.0, stop=400e-6):
-    start = 20e-6
+def transient(netlist, name, vb, in_width, stop, kick_start=None, kick_width=0.0):
+    """Time, OUT, membrane and the DUT's supply current."""
     kick = "vkick kick 0 0"
     if kick_start is not None:
         kick = f"vkick kick 0 pulse(0 {VDD} {kick_start} 10n 10n {kick_width} 1)"
-    simulate(name, preamble(vb) + f"""vin in 0 pulse(0 {VDD} {start} 10n 10n {in_width} 1)
+    simulate(name, preamble(netlist, vb) + f"""vin in 0 pulse(0 {VDD} {START} 10n 10n {in_width} 1)
 {kick}
-xdut in kick out sense vb vl nb pb vdd 0 neuron
 .ic v(xdut.mem)={vb}
 .control
-tran 0.1u {stop}
-wrdata {name}.txt v(out)
+tran {TIME_STEP} {stop}
+wrdata {name}_out.txt v(out)
+wrdata {name}_mem.txt v(xdut.mem)
+wrdata {name}_idd.txt i(vdut)
 .endc
 .end
 """)
-    time, out = read_sweep(WORK / f"{name}.txt")
-    return start, time, out
+    time, out = read_sweep(WORK / f"{name}_out.txt")
+    _, membrane = read_sweep(WORK / f"{name}_mem.txt")
+    _, current = read_sweep(WORK / f"{name}_idd.txt")
+    return time, out, membrane, -current
 
 
-def spike(vb, in_width):
-    start, time, out = transient("spike", vb, in_width)
+def one_spike(time, out):
+    """(start, end) of the only spike on OUT, or None."""
     ups, downs = rising(time, out, VDD / 2), falling(time, out, VDD / 2)
     if len(ups) != 1 or len(downs) != 1 or downs[0] < ups[0]:
         return None
-    return ups[0] - start, downs[0] - ups[0], ups[0]
+    return ups[0], downs[0]
 
 
 # ------------------------------------------------------------------------------
-# Feedback bound from the extracted MIM sizes
+# Feedback bound from the MIM sizes
 # ------------------------------------------------------------------------------
 
-def mim_caps():
+def mim_caps(netlist=None):
     caps = {}
-    for line in Path(NETLIST).read_text().splitlines():
+    for line in Path(netlist or NETLIST).read_text().splitlines():
         if "cap_mim_m3_1" not in line:
             continue
         fields = line.split()
         nodes = frozenset(node.lower() for node in fields[1:3])
-        sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+        sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line.lower()))
         width, length = float(sizes["w"]), float(sizes["l"])
         caps[nodes] = caps.get(nodes, 0.0) + \
             MIM_AREA_CAP * (width + MIM_GROWTH) * (length + MIM_GROWTH)
@@ -172,67 +185,137 @@ def mim_caps():
 
 
 # ------------------------------------------------------------------------------
+# Timing of one netlist
+# ------------------------------------------------------------------------------
+
+def firing_point(netlist, name):
+    """Membrane voltage at which the pulse node rises through VDD/2."""
+    vmem, _, pulse = sweep(netlist, name, 0.0, 2.0, COARSE_STEP)
+    return rising_crossing(vmem, pulse, VDD / 2)
+
+
+def timing(netlist, tag):
+    """td, tw, tready, recovery ramp and supply current at B.
+
+    Returns None when a spike that the search needs is missing.
+    """
+    fire = firing_point(netlist, f"fire_{tag}")
+    vb = fire - THRESHOLD_DV
+    figures = {"fire_v": fire, "bias_b_v": vb}
+
+    # A long packet, then one as wide as the spike, as in the ring
+    time, out, _, _ = transient(netlist, f"first_{tag}", vb, FIRST_PACKET, 300e-6)
+    spike = one_spike(time, out)
+    if spike is None:
+        return None
+    width = spike[1] - spike[0]
+    delay = spike[0] - START
+    stop = START + delay + 8 * delay
+    time, out, membrane, current = transient(netlist, f"spike_{tag}", vb, width, stop)
+    spike = one_spike(time, out)
+    if spike is None:
+        return None
+    start, end = spike
+    delay, width = start - START, end - start
+    figures.update(td=delay, tw=width)
+
+    # Recovery ramp from the Cfb step back towards VB
+    after = time > end + RAMP_SETTLE
+    shallow = np.flatnonzero(after & (membrane >= vb - RAMP_DEPTH))
+    if shallow.size:
+        figures["ramp"] = ramp_slope(time, membrane, end + RAMP_SETTLE,
+                                     time[shallow[0]])
+
+    # Supply current of one firing per 6 td
+    window = (time >= start) & (time <= start + 6 * delay)
+    figures["supply"] = float(np.trapezoid(current[window], time[window])
+                              / (time[window][-1] - time[window][0]))
+
+    # Readiness: shortest kick delay after the spike start that fires again
+    def fires(kick_delay):
+        stop = start + kick_delay + width + 3 * delay
+        kick_time, kick_out, _, _ = transient(netlist, f"kick_{tag}", vb, width, stop,
+                                              start + kick_delay, width)
+        return len(rising(kick_time, kick_out, VDD / 2)) >= 2
+
+    high = READY_LIMIT * delay
+    steps = bisection_steps(high - width, READY_STEP * delay)
+    try:
+        figures["tready"] = shortest_firing_delay(fires, width, high, steps)
+    except MeasureError as error:
+        print(f"readiness of the {tag} netlist not found: {error}", file=sys.stderr)
+    return figures
+
+
+def report(figures, suffix=""):
+    td = figures["td"]
+    print(f"fire{suffix}_v = {figures['fire_v']:.4f}")
+    print(f"bias_b{suffix}_v = {figures['bias_b_v']:.4f}")
+    print(f"td{suffix}_us = {td * 1e6:.3f}")
+    print(f"tw{suffix}_us = {figures['tw'] * 1e6:.3f}")
+    print(f"tw{suffix}_td = {figures['tw'] / td:.3f}")
+    if "tready" in figures:
+        print(f"tready{suffix}_us = {figures['tready'] * 1e6:.3f}")
+        print(f"tready{suffix}_td = {figures['tready'] / td:.3f}")
+    if "ramp" in figures:
+        print(f"ramp{suffix}_v_per_ms = {figures['ramp'] * 1e-3:.4f}")
+    print(f"supply{suffix}_na = {figures['supply'] * 1e9:.2f}")
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 def main():
     if not HEADER or not NETLIST:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    if not SCHEMATIC.is_file():
+        raise BenchError(f"schematic netlist {SCHEMATIC} is missing (make netlists)")
     WORK.mkdir(parents=True, exist_ok=True)
 
-    # Regions
-    vin, vout = sweep("coarse", 0.0, 2.0, COARSE_STEP)
-    coarse = find_regions(vin, vout)
+    # Regions of the extracted cell
+    vin, spike, pulse = sweep(NETLIST, "coarse", 0.0, 2.0, COARSE_STEP)
+    coarse = find_regions(vin, spike)
     low, high = coarse.gain
-    vin, vout = sweep("fine", low - FINE_MARGIN, high + FINE_MARGIN, FINE_STEP)
-    regions = find_regions(vin, vout)
+    vin, spike, _ = sweep(NETLIST, "fine", low - FINE_MARGIN, high + FINE_MARGIN, FINE_STEP)
+    regions = find_regions(vin, spike)
     low, high = regions.gain
     membrane, feedback = mim_caps()
     bound = 1.0 + membrane / feedback
-    fire = self_firing_point(regions, bound)
 
     print(f"gain_region_mv = {regions.gain_width_mv:.2f}")
     print(f"gain_region_low_v = {low:.4f}")
     print(f"gain_region_high_v = {high:.4f}")
     print(f"gain_peak = {regions.peak_slope:.2f}")
     print(f"self_firing_bound = {bound:.3f}")
-    print(f"self_firing_v = {fire:.4f}")
+    try:
+        print(f"self_firing_v = {self_firing_point(regions, bound):.4f}")
+    except MeasureError as error:
+        print(f"self-firing point not found: {error}", file=sys.stderr)
 
     # One sweep point against .ac
-    point = low + AC_POINT * (fire - low)
-    ac = ac_gain(point)
+    point = low + AC_POINT * (high - low)
+    ac = ac_gain(NETLIST, point)
     print(f"ac_check_v = {point:.4f}")
     print(f"ac_check_gain = {ac:.4f}")
     print(f"ac_check_ratio = {regions.gain_at(point) / ac:.4f}")
 
-    # Stage delay and spike width at B
-    vb = fire - THRESHOLD_DV
-    print(f"bias_b_v = {vb:.4f}")
-    first = spike(vb, 40e-6)
-    if first is None:
+    # Timing, extracted and schematic
+    extracted = timing(NETLIST, "extracted")
+    if extracted is None:
+        print("no spike on the extracted cell", file=sys.stderr)
         return
-    delay, width, _ = first
-    second = spike(vb, width)
-    if second is None:
+    report(extracted)
+    schematic = timing(SCHEMATIC, "schematic")
+    if schematic is None:
+        print("no spike on the schematic", file=sys.stderr)
         return
-    delay, width, spike_start = second
-    print(f"td_us = {delay * 1e6:.3f}")
-    print(f"tw_us = {width * 1e6:.3f}")
-    print(f"tw_td = {width / delay:.3f}")
+    report(schematic, "_sch")
 
-    # Readiness
-    def fires(kick_delay):
-        stop = spike_start + kick_delay + width + 3 * delay
-        _, time, out = transient("kick", vb, width, spike_start + kick_delay, width, stop)
-        return len(rising(time, out, VDD / 2)) >= 2
-
-    try:
-        ready = shortest_firing_delay(fires, width, 6 * delay, BISECTIONS)
-    except MeasureError as error:
-        print(f"readiness not found: {error}", file=sys.stderr)
-        return
-    print(f"tready_us = {ready * 1e6:.3f}")
-    print(f"tready_td = {ready / delay:.3f}")
+    print(f"td_ratio = {ratio(extracted['td'], schematic['td']):.4f}")
+    print(f"tw_ratio = {ratio(extracted['tw'], schematic['tw']):.4f}")
+    if "tready" in extracted and "tready" in schematic:
+        print(f"tready_ratio = {ratio(extracted['tready'], schematic['tready']):.4f}")
 
 
 if __name__ == "__main__":
