@@ -9,8 +9,10 @@ import numpy as np
 import pytest
 
 from amaxon.measure import MeasureError
-from amaxon.measure.transfer import (find_regions, read_sweep,
-                                     self_firing_point, shortest_firing_delay)
+from amaxon.measure.transfer import (bisection_steps, find_regions,
+                                     ramp_slope, ratio, read_sweep,
+                                     rising_crossing, self_firing_point,
+                                     shortest_firing_delay)
 
 CASES     = Path(__file__).parent / "cases" / "transfer"
 
@@ -265,3 +267,206 @@ def test_undecided_run_raises(undecided_at):
 def test_non_boolean_verdict_raises():
     with pytest.raises(MeasureError):
         shortest_firing_delay(lambda delay: "spike", 0.0, 10e-6, 10)
+
+
+def test_bisection_steps_reach_resolution():
+    neuron = StubNeuron()
+    steps = bisection_steps(10e-6, 0.1e-6)
+    delay = shortest_firing_delay(neuron, 0.0, 10e-6, steps)
+
+    assert THRESHOLD <= delay <= THRESHOLD + 0.1e-6
+
+
+# ------------------------------------------------------------------------------
+# Firing point
+# ------------------------------------------------------------------------------
+
+def test_rising_crossing_hand_interpolation():
+    # 0.5 V lies 3/4 of the way from 0.2 V to 0.6 V
+    vin = [0.0, 0.1, 0.2, 0.3]
+    vout = [0.1, 0.2, 0.6, 0.9]
+    assert rising_crossing(vin, vout, 0.5) == pytest.approx(0.175, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rising_crossing_takes_lowest_of_two(order):
+    vin = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
+    vout = np.array([0.0, 1.0, 0.0, 0.0, 2.0])
+    assert rising_crossing(vin[::order], vout[::order], 0.5) == \
+        pytest.approx(0.05, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset, found", [(-1e-9, True), (1e-9, False)])
+def test_rising_crossing_level_near_maximum(offset, found):
+    vin = [0.0, 0.1, 0.2]
+    vout = [0.0, 1.0, 0.5]
+    if found:
+        assert rising_crossing(vin, vout, 1.0 + offset) == pytest.approx(0.1, abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="never rises"):
+            rising_crossing(vin, vout, 1.0 + offset)
+
+
+@pytest.mark.parametrize("offset, found", [(1e-9, True), (0.0, False), (-1e-9, False)])
+def test_rising_crossing_level_near_start(offset, found):
+    vin = [0.0, 0.1, 0.2]
+    vout = [0.4, 1.0, 1.2]
+    if found:
+        assert rising_crossing(vin, vout, 0.4 + offset) == pytest.approx(0.0, abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="already"):
+            rising_crossing(vin, vout, 0.4 + offset)
+
+
+@pytest.mark.parametrize("vin, vout, level", [
+    ([0.0, 0.1, 0.2], [0.0, float("nan"), 1.0], 0.5),
+    ([0.0, float("inf"), 0.2], [0.0, 0.5, 1.0], 0.5),
+    ([0.0, 0.1, 0.2], [0.0, 1.0], 0.5),
+    ([0.0], [0.0], 0.5),
+    ([0.0, 0.1, 0.2], [0.0, 0.5, 1.0], float("nan")),
+    ([0.0, 0.1, 0.2], [0.0, 0.5, 1.0], float("inf")),
+])
+def test_rising_crossing_bad_input_raises(vin, vout, level):
+    with pytest.raises(MeasureError):
+        rising_crossing(vin, vout, level)
+
+
+# ------------------------------------------------------------------------------
+# Ratios
+# ------------------------------------------------------------------------------
+
+def test_ratio_hand_calculation():
+    assert ratio(30.5e-6, 30.0e-6) == pytest.approx(1.016667, rel=1e-6)
+
+
+@pytest.mark.parametrize("value, reference, expected", [(2.0, 8.0, 0.25), (8.0, 2.0, 4.0)])
+def test_ratio_both_orders(value, reference, expected):
+    assert ratio(value, reference) == expected
+
+
+@pytest.mark.parametrize("value, reference", [(1e-300, 1.0), (1.0, 1e-300)])
+def test_ratio_smallest_operands_accepted(value, reference):
+    assert ratio(value, reference) == value / reference
+
+
+@pytest.mark.parametrize("value, reference", [
+    (0.0, 1.0),
+    (1.0, 0.0),
+    (-1.0, 1.0),
+    (1.0, -1.0),
+    (float("nan"), 1.0),
+    (1.0, float("inf")),
+])
+def test_ratio_bad_operand_raises(value, reference):
+    with pytest.raises(MeasureError):
+        ratio(value, reference)
+
+
+# ------------------------------------------------------------------------------
+# Bisection steps
+# ------------------------------------------------------------------------------
+
+def test_bisection_steps_hand_calculation():
+    # 1/8 is above 0.1 and 1/16 below
+    assert bisection_steps(1.0, 0.1) == 4
+
+
+@pytest.mark.parametrize("span, steps", [
+    (0.25, 0),
+    (math.nextafter(0.25, 1.0), 1),
+    (0.5, 1),
+    (math.nextafter(0.5, 1.0), 2),
+])
+def test_bisection_steps_at_powers_of_two(span, steps):
+    assert bisection_steps(span, 0.25) == steps
+    assert span / 2**steps <= 0.25
+
+
+@pytest.mark.parametrize("span, resolution", [
+    (0.0, 0.1),
+    (-1.0, 0.1),
+    (1.0, 0.0),
+    (1.0, -0.1),
+    (float("nan"), 0.1),
+    (float("inf"), 0.1),
+    (1.0, float("nan")),
+])
+def test_bisection_steps_bad_input_raises(span, resolution):
+    with pytest.raises(MeasureError):
+        bisection_steps(span, resolution)
+
+
+# ------------------------------------------------------------------------------
+# Recovery ramp
+# ------------------------------------------------------------------------------
+
+RAMP_TIME = np.arange(11) * 1e-6        # s
+RAMP_WAVE = 0.4 + 2500.0 * RAMP_TIME    # V, 2.5 V/ms
+
+
+def test_ramp_slope_exact_line():
+    assert ramp_slope(RAMP_TIME, RAMP_WAVE, 0.0, 10e-6) == pytest.approx(2500.0, rel=1e-9)
+
+
+def test_ramp_slope_descending_time():
+    assert ramp_slope(RAMP_TIME[::-1], RAMP_WAVE[::-1], 0.0, 10e-6) == \
+        pytest.approx(2500.0, rel=1e-9)
+
+
+def test_ramp_slope_ignores_finite_samples_outside_window():
+    wave = RAMP_WAVE.copy()
+    wave[[0, 1, 9, 10]] = [3.3, -1.0, 0.0, 9.0]
+    slope = ramp_slope(RAMP_TIME, wave, RAMP_TIME[2], RAMP_TIME[8])
+    assert slope == pytest.approx(2500.0, rel=1e-9)
+
+
+def test_ramp_slope_garbled_sample_outside_window_raises():
+    wave = RAMP_WAVE.copy()
+    wave[1] = float("nan")
+    with pytest.raises(MeasureError):
+        ramp_slope(RAMP_TIME, wave, RAMP_TIME[2], RAMP_TIME[8])
+
+
+@pytest.mark.parametrize("last, found", [(6, True), (5, False)])
+def test_ramp_slope_point_count(last, found):
+    if found:
+        slope = ramp_slope(RAMP_TIME, RAMP_WAVE, RAMP_TIME[2], RAMP_TIME[last])
+        assert slope == pytest.approx(2500.0, rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="at least 5"):
+            ramp_slope(RAMP_TIME, RAMP_WAVE, RAMP_TIME[2], RAMP_TIME[last])
+
+
+@pytest.mark.parametrize("time, wave, start, stop", [
+    (RAMP_TIME, RAMP_WAVE[:-1], 0.0, 10e-6),
+    (RAMP_TIME, np.where(RAMP_TIME == RAMP_TIME[4], np.nan, RAMP_WAVE), 0.0, 10e-6),
+    (RAMP_TIME, np.where(RAMP_TIME == RAMP_TIME[4], np.inf, RAMP_WAVE), 0.0, 10e-6),
+    (RAMP_TIME, RAMP_WAVE, 10e-6, 0.0),
+    (RAMP_TIME, RAMP_WAVE, 5e-6, 5e-6),
+    (RAMP_TIME, RAMP_WAVE, float("nan"), 10e-6),
+    (RAMP_TIME, RAMP_WAVE, 0.0, float("inf")),
+])
+def test_ramp_slope_bad_input_raises(time, wave, start, stop):
+    with pytest.raises(MeasureError):
+        ramp_slope(time, wave, start, stop)
+
+
+def test_ramp_slope_nan_time_raises():
+    time = np.where(RAMP_TIME == RAMP_TIME[4], np.nan, RAMP_TIME)
+    with pytest.raises(MeasureError):
+        ramp_slope(time, RAMP_WAVE, 0.0, 10e-6)
+
+
+# ------------------------------------------------------------------------------
+# Missing figures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("call", [
+    lambda: ratio(None, 1.0),
+    lambda: bisection_steps(None, 0.1),
+    lambda: rising_crossing([0.0, 0.1, 0.2], [0.0, 0.5, 1.0], None),
+    lambda: ramp_slope(RAMP_TIME, RAMP_WAVE, None, 10e-6),
+], ids=["ratio", "bisection_steps", "rising_crossing", "ramp_slope"])
+def test_missing_figure_raises(call):
+    with pytest.raises(MeasureError):
+        call()

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -29,8 +30,10 @@ def test_mim_caps_against_hand_calculation(bench):
     membrane, feedback = bench.mim_caps()
 
     # 2 fF/um2 on the drawn side plus 0.15 um
-    assert membrane == pytest.approx(2e-15 * 15.15 * 15.15, rel=1e-9)
-    assert feedback == pytest.approx(2e-15 * 7.65 * 7.65, rel=1e-9)
+    # Compared in fF because approx() keeps an absolute tolerance of 1e-12,
+    # which would pass any value in farads.
+    assert membrane * 1e15 == pytest.approx(2 * 15.15 * 15.15, rel=1e-9)
+    assert feedback * 1e15 == pytest.approx(2 * 7.65 * 7.65, rel=1e-9)
     assert 1 + membrane / feedback == pytest.approx(4.922, abs=1e-3)
 
 
@@ -44,6 +47,24 @@ def test_mim_caps_missing_netlist_fails(bench):
     bench.NETLIST = str(CASES / "absent.spice")
     with pytest.raises(FileNotFoundError):
         bench.mim_caps()
+
+
+def test_mim_caps_argument_overrides_default(bench):
+    bench.NETLIST = str(CASES / "absent.spice")
+    membrane, feedback = bench.mim_caps(CASES / "neuron_caps.spice")
+    assert membrane * 1e15 == pytest.approx(2 * 15.15 * 15.15, rel=1e-9)
+    assert feedback * 1e15 == pytest.approx(2 * 7.65 * 7.65, rel=1e-9)
+
+
+def test_mim_caps_multiplier(bench, tmp_path):
+    netlist = tmp_path / "neuron_multiplier.spice"
+    netlist.write_text("* neuron with a doubled membrane capacitor\n"
+                       ".subckt neuron IN KICK OUT SENSE VB NB PB VDD VSS\n"
+                       "XCM MEM VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 m=2\n"
+                       "XCFB MEM PULSE sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 m=1\n"
+                       ".ends\n")
+    membrane, _ = bench.mim_caps(netlist)
+    assert membrane * 1e15 == pytest.approx(2 * 2 * 15.15 * 15.15, rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -62,3 +83,92 @@ def test_edges_of_inverted_pulse_swap(bench):
     wave = np.where((time > 2.0) & (time < 5.0), 0.0, 3.3)
     assert bench.rising(time, wave, 1.65) == pytest.approx([5.0])
     assert bench.falling(time, wave, 1.65) == pytest.approx([2.1])
+
+
+# ------------------------------------------------------------------------------
+# Spike on OUT
+# ------------------------------------------------------------------------------
+
+def pulses(bench, *edges):
+    time = np.linspace(0.0, 10.0, 101)
+    wave = np.zeros_like(time)
+    for rise, fall in edges:
+        wave[(time > rise) & (time < fall)] = bench.VDD
+    return time, wave
+
+
+def test_one_spike_of_one_pulse(bench):
+    assert bench.one_spike(*pulses(bench, (2.0, 5.0))) == pytest.approx((2.1, 5.0))
+
+
+def test_one_spike_of_two_pulses_is_none(bench):
+    assert bench.one_spike(*pulses(bench, (2.0, 4.0), (6.0, 8.0))) is None
+
+
+def test_one_spike_after_falling_edge_is_none(bench):
+    assert bench.one_spike(*pulses(bench, (-1.0, 2.0), (5.0, 11.0))) is None
+
+
+def test_one_spike_still_high_at_stop_is_none(bench):
+    assert bench.one_spike(*pulses(bench, (5.0, 11.0))) is None
+
+
+def test_one_spike_without_pulse_is_none(bench):
+    assert bench.one_spike(*pulses(bench)) is None
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+FIGURES = {
+    "fire_v":   0.9305,
+    "bias_b_v": 0.6805,
+    "td":       30.5e-6,
+    "tw":       48.5e-6,
+    "tready":   99.5e-6,
+    "ramp":     2431.7,
+    "supply":   106.2e-9,
+}
+
+
+def reported(bench, capsys, figures, suffix=""):
+    bench.report(figures, suffix)
+    lines = capsys.readouterr().out.splitlines()
+    for line in lines:
+        assert re.fullmatch(r"[a-z_]+ = -?\d+\.\d+", line), line
+    return dict(line.split(" = ") for line in lines)
+
+
+def test_report_values(bench, capsys):
+    values = reported(bench, capsys, FIGURES)
+
+    # 48.5 us / 30.5 us, 2431.7 V/s in V/ms
+    assert values == {
+        "fire_v":         "0.9305",
+        "bias_b_v":       "0.6805",
+        "td_us":          "30.500",
+        "tw_us":          "48.500",
+        "tw_td":          "1.590",
+        "tready_us":      "99.500",
+        "tready_td":      "3.262",
+        "ramp_v_per_ms":  "2.4317",
+        "supply_na":      "106.20",
+    }
+
+
+def test_report_without_tready(bench, capsys):
+    figures = {name: value for name, value in FIGURES.items() if name != "tready"}
+    values = reported(bench, capsys, figures)
+
+    assert not [name for name in values if name.startswith("tready")]
+    assert len(values) == 7
+
+
+def test_report_schematic_suffix(bench, capsys):
+    values = reported(bench, capsys, FIGURES, "_sch")
+
+    assert set(values) == {"fire_sch_v", "bias_b_sch_v", "td_sch_us", "tw_sch_us",
+                           "tw_sch_td", "tready_sch_us", "tready_sch_td",
+                           "ramp_sch_v_per_ms", "supply_sch_na"}
+    assert values["tw_sch_td"] == "1.590"

@@ -225,10 +225,17 @@ def shortest_firing_delay(fires, low, high, steps):
 # Firing point, ratios and ramps
 # ------------------------------------------------------------------------------
 
+def _numbers(*values):
+    try:
+        return [np.asarray(value, dtype=float) for value in values]
+    except (TypeError, ValueError):
+        raise MeasureError(f"not numbers: {values!r}") from None
+
+
 def rising_crossing(vin, vout, level):
     """Lowest vin at which vout rises through level, interpolated."""
-    vin = np.asarray(vin, dtype=float)
-    vout = np.asarray(vout, dtype=float)
+    vin, vout, level = _numbers(vin, vout, level)
+    level = float(level)
     if vin.ndim != 1 or vin.shape != vout.shape or vin.size < 2:
         raise MeasureError("crossing needs two equal one-dimensional arrays "
                            "of at least 2 points")
@@ -253,7 +260,7 @@ def rising_crossing(vin, vout, level):
 
 def ratio(value, reference):
     """value / reference for two positive, finite figures."""
-    value, reference = float(value), float(reference)
+    value, reference = (float(figure) for figure in _numbers(value, reference))
     for figure in (value, reference):
         if not (math.isfinite(figure) and figure > 0):
             raise MeasureError(f"ratio of {value!r} to {reference!r}: both "
@@ -262,8 +269,8 @@ def ratio(value, reference):
 
 
 def bisection_steps(span, resolution):
-    """Halvings that take a bracket of span below resolution."""
-    span, resolution = float(span), float(resolution)
+    """Halvings that take a bracket of span to at most resolution."""
+    span, resolution = (float(figure) for figure in _numbers(span, resolution))
     if not (math.isfinite(span) and math.isfinite(resolution)
             and span > 0 and resolution > 0):
         raise MeasureError(f"bracket {span!r} and resolution {resolution!r} "
@@ -275,10 +282,12 @@ def bisection_steps(span, resolution):
 
 def ramp_slope(time, wave, start, stop):
     """Least-squares slope of wave between two times, in V/s."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
+    time, wave, start, stop = _numbers(time, wave, start, stop)
+    start, stop = float(start), float(stop)
     if time.ndim != 1 or time.shape != wave.shape:
         raise MeasureError("ramp needs two equal one-dimensional arrays")
+    if not (np.isfinite(time).all() and np.isfinite(wave).all()):
+        raise MeasureError("ramp input holds a value that is not finite")
     if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
         raise MeasureError(f"ramp window {start!r} to {stop!r} is not an "
                            "increasing pair of finite times")
@@ -286,6 +295,4 @@ def ramp_slope(time, wave, start, stop):
     if inside.sum() < 5:
         raise MeasureError(f"ramp window {start:.6g} s to {stop:.6g} s holds "
                            f"{int(inside.sum())} points, at least 5 needed")
-    if not (np.isfinite(time[inside]).all() and np.isfinite(wave[inside]).all()):
-        raise MeasureError("ramp window holds a value that is not finite")
     return float(np.polyfit(time[inside], wave[inside], 1)[0])

@@ -175,8 +175,9 @@ def mim_caps(netlist=None):
         nodes = frozenset(node.lower() for node in fields[1:3])
         sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line.lower()))
         width, length = float(sizes["w"]), float(sizes["l"])
+        count = float(sizes.get("m", 1))
         caps[nodes] = caps.get(nodes, 0.0) + \
-            MIM_AREA_CAP * (width + MIM_GROWTH) * (length + MIM_GROWTH)
+            count * MIM_AREA_CAP * (width + MIM_GROWTH) * (length + MIM_GROWTH)
     membrane = caps.get(frozenset({"mem", "vss"}))
     feedback = caps.get(frozenset({"mem", "pulse"}))
     if membrane is None or feedback is None:
@@ -239,8 +240,8 @@ def timing(netlist, tag):
         return len(rising(kick_time, kick_out, VDD / 2)) >= 2
 
     high = READY_LIMIT * delay
-    steps = bisection_steps(high - width, READY_STEP * delay)
     try:
+        steps = bisection_steps(high - width, READY_STEP * delay)
         figures["tready"] = shortest_firing_delay(fires, width, high, steps)
     except MeasureError as error:
         print(f"readiness of the {tag} netlist not found: {error}", file=sys.stderr)

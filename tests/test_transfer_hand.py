@@ -1,0 +1,139 @@
+# ==============================================================================
+# test_transfer_hand.py    Hand calculations against the extracted neuron
+# ==============================================================================
+
+import importlib.util
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from amaxon.kit import KitError, kit_path
+from amaxon.measure import MeasureError
+
+ROOT      = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted" / "neuron.spice"
+
+# Currents on the unit NB and PB biases of the bench, 5 nA each. A tt
+# operating point with the same sizes gave 5.3, 0.28, 7.9 and 2.1 nA.
+ISYN  = 5.0e-9     # A, one unit pMOS of the PB mirror
+IDOWN = 0.25e-9    # A, four nMOS of L 20 um in series on NB, 1/20 unit
+IRST  = 8.0e-9     # A, nMOS W 0.42 L 2.75 on NB, 1.6 units
+ILEAK = 2.1e-9     # A, leak tail nMOS W 0.42 L 10 on NB, folded 1:1
+VDD   = 3.3        # V
+SPREAD = 0.25      # relative, catches a factor of 2
+
+
+# ------------------------------------------------------------------------------
+# One simulation of the extracted cell
+# ------------------------------------------------------------------------------
+
+def wire_capacitance(netlist, node):
+    """Sum of the plain capacitors of netlist that touch node."""
+    total, count = 0.0, 0
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        if node not in (fields[1].lower(), fields[2].lower()):
+            continue
+        total += float(fields[3])
+        count += 1
+    if not count:
+        raise MeasureError(f"no wiring capacitor on {node} in {netlist}")
+    return total
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("transfer_run",
+                                                  ROOT / "benches/transfer/run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def simulation(tmp_path_factory):
+    """The timing figures and capacitances, or the reason they are missing.
+
+    A missing input is returned as a message, so that every test fails on
+    it rather than erroring in setup.
+    """
+    if not EXTRACTED.is_file():
+        return f"{EXTRACTED} is missing, run make extract"
+    if shutil.which("ngspice") is None:
+        return "ngspice is not on the PATH"
+    try:
+        models = kit_path() / "libs.tech" / "combined" / "sky130.lib.spice"
+    except KitError as error:
+        return str(error)
+    if not models.is_file():
+        return f"{models} is missing"
+
+    # Model header and simulator settings, one thread per run
+    work = tmp_path_factory.mktemp("hand")
+    header = work / "header.spice"
+    header.write_text(f".lib {models} tt\n.temp 27\n")
+    (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+
+    bench = load_bench()
+    bench.HEADER, bench.NETLIST, bench.WORK, bench.VDD = \
+        str(header), str(EXTRACTED), work, VDD
+    try:
+        figures = bench.timing(str(EXTRACTED), "hand")
+        membrane, feedback = bench.mim_caps(EXTRACTED)
+        wire = wire_capacitance(EXTRACTED, "mem")
+    except (bench.BenchError, MeasureError, ValueError, IndexError) as error:
+        return f"extracted neuron not measured: {error}"
+    if figures is None:
+        return f"no spike on the extracted neuron (decks in {work})"
+
+    return SimpleNamespace(figures=figures, membrane=membrane, feedback=feedback,
+                           wire=wire, total=membrane + feedback + wire,
+                           dv=bench.THRESHOLD_DV)
+
+
+def measured(simulation, name):
+    if isinstance(simulation, str):
+        pytest.fail(simulation, pytrace=False)
+    if name not in simulation.figures:
+        pytest.fail(f"no {name} figure from the extracted neuron", pytrace=False)
+    return simulation.figures[name]
+
+
+# ------------------------------------------------------------------------------
+# Hand calculations
+# ------------------------------------------------------------------------------
+
+def test_delay(simulation):
+    td = measured(simulation, "td")
+
+    # Cm, Cfb and the wiring charged through THRESHOLD_DV
+    expected = simulation.total * simulation.dv / (ISYN - IDOWN)
+    assert td == pytest.approx(expected, rel=SPREAD)
+
+
+def test_width(simulation):
+    td, tw = measured(simulation, "td"), measured(simulation, "tw")
+
+    # IN is held for tw from its edge, so it overlaps the spike for tw - td.
+    # The formula has no meaning when td exceeds tw.
+    assert tw > td
+    expected = simulation.feedback * VDD / (IRST + IDOWN - ISYN * (1 - td / tw))
+    assert tw == pytest.approx(expected, rel=SPREAD)
+
+
+def test_recovery_ramp(simulation):
+    ramp = measured(simulation, "ramp")
+
+    expected = (ILEAK - IDOWN) / simulation.total
+    assert ramp == pytest.approx(expected, rel=SPREAD)
+
+
+def test_delay_rejects_wrong_sense(simulation):
+    td = measured(simulation, "td")
+
+    # Cfb left out and ISYN doubled
+    wrong = (simulation.membrane + simulation.wire) * simulation.dv / (2 * ISYN - IDOWN)
+    assert td != pytest.approx(wrong, rel=SPREAD)
