@@ -42,10 +42,10 @@ that it uses.
 | Command     | Action                                             |
 |-------------|----------------------------------------------------|
 | `make`      | builds every view from source (xschem netlists, then layouts) and runs `signoff run` on each configuration |
-| `make test` | runs the tests                                     |
+| `make test` | builds the netlists, layouts and extracted netlists that the hand-calculation tests read, then runs the tests |
 
 The steps of `make` can also be run on their own as `make netlists`,
-`make layout` and `make signoff`. Generated files are written to `build/`,
+`make layout`, `make extract` and `make signoff`. Generated files are written to `build/`,
 which is never committed, and `make clean` removes it.
 
 ## 4 Sign-off
