@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Synapses} -20 -120 0 0 0.4 0.4 {}
+T {Synapses, held off during the own spike} -20 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MSYN W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=VDD}
@@ -12,7 +12,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MSYNSW W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 220 30 0 0 {name=l6 sig_type=std_logic lab=MEM}
+C {lab_pin.sym} 220 30 0 0 {name=l6 sig_type=std_logic lab=S1G}
 C {lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MKICK W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -22,9 +22,19 @@ C {lab_pin.sym} 380 0 0 0 {name=l11 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MKICKSW W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 620 30 0 0 {name=l14 sig_type=std_logic lab=MEM}
+C {lab_pin.sym} 620 30 0 0 {name=l14 sig_type=std_logic lab=S2G}
 C {lab_pin.sym} 580 0 0 0 {name=l15 sig_type=std_logic lab=KICK}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MSYNEN W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l153 sig_type=std_logic lab=S1G}
+C {lab_pin.sym} 820 30 0 0 {name=l154 sig_type=std_logic lab=MEM}
+C {lab_pin.sym} 780 0 0 0 {name=l155 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 820 0 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MKICKEN W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l157 sig_type=std_logic lab=S2G}
+C {lab_pin.sym} 1020 30 0 0 {name=l158 sig_type=std_logic lab=MEM}
+C {lab_pin.sym} 980 0 0 0 {name=l159 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 1020 0 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {Leak transconductor, tail folded from NB, sink IDOWN} -20 130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 250 0 0 {name=MLTN W=0.42 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l17 sig_type=std_logic lab=LF}
@@ -93,7 +103,7 @@ C {lab_pin.sym} 620 530 0 0 {name=l65 sig_type=std_logic lab=SPK}
 C {lab_pin.sym} 620 470 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 500 0 0 {name=l67 sig_type=std_logic lab=X}
 C {lab_pin.sym} 620 500 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=MN2 W=0.42 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 500 0 0 {name=MN2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l69 sig_type=std_logic lab=SPK}
 C {lab_pin.sym} 820 530 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 500 0 0 {name=l71 sig_type=std_logic lab=NB}
@@ -192,7 +202,7 @@ C {lab_pin.sym} 820 1220 0 0 {name=l141 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 820 1280 0 0 {name=l142 sig_type=std_logic lab=R1}
 C {lab_pin.sym} 780 1250 0 0 {name=l143 sig_type=std_logic lab=PULSE}
 C {lab_pin.sym} 820 1250 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1250 0 0 {name=MRST W=0.42 L=2.75 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1250 0 0 {name=MRST W=0.42 L=3.2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 1220 0 0 {name=l145 sig_type=std_logic lab=R1}
 C {lab_pin.sym} 1020 1280 0 0 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1250 0 0 {name=l147 sig_type=std_logic lab=NB}
