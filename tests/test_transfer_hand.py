@@ -16,10 +16,10 @@ ROOT      = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "neuron.spice"
 
 # Currents on the unit NB and PB biases of the bench, 5 nA each. A tt
-# operating point with the same sizes gave 5.3, 0.28, 7.9 and 2.1 nA.
+# operating point with the same sizes gave 5.3, 0.28, 6.6 and 2.1 nA.
 ISYN  = 5.0e-9     # A, one unit pMOS of the PB mirror
 IDOWN = 0.25e-9    # A, four nMOS of L 20 um in series on NB, 1/20 unit
-IRST  = 8.0e-9     # A, nMOS W 0.42 L 2.75 on NB, 1.6 units
+IRST  = 7.0e-9     # A, nMOS W 0.42 L 3.2 on NB, 1.4 units
 ILEAK = 2.1e-9     # A, leak tail nMOS W 0.42 L 10 on NB, folded 1:1
 VDD   = 3.3        # V
 SPREAD = 0.25      # relative, catches a factor of 2
@@ -117,10 +117,11 @@ def test_delay(simulation):
 def test_width(simulation):
     td, tw = measured(simulation, "td"), measured(simulation, "tw")
 
-    # IN is held for tw from its edge, so it overlaps the spike for tw - td.
-    # The formula has no meaning when td exceeds tw.
+    # IN overlaps the spike for tw - td, but the synapse is held off while
+    # the neuron's own pulse is high, so only the reset and IDOWN discharge
+    # the Cfb step
     assert tw > td
-    expected = simulation.feedback * VDD / (IRST + IDOWN - ISYN * (1 - td / tw))
+    expected = simulation.feedback * VDD / (IRST + IDOWN)
     assert tw == pytest.approx(expected, rel=SPREAD)
 
 
