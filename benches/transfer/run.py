@@ -53,11 +53,12 @@ class BenchError(Exception):
 # Decks
 # ------------------------------------------------------------------------------
 
+# KLU is left off: with it the DC sweep of the extracted cell converged to a
+# false spike at 22 of 2001 points at tt.
 def preamble(netlist, vb):
     return f"""* transfer testbench
 .include {HEADER}
 .include {netlist}
-.option klu
 vdd  vdd 0 {VDD}
 vdut vdut 0 {VDD}
 ipb  pb 0 {IBIAS_UNIT}
