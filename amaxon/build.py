@@ -63,16 +63,21 @@ def build(cell, netlist=None, root=".", recipe=None):
     kit.kit_path()
 
     # Device cells
-    cells = [(f"{cell}_{device.name}", device)
+    cells = [(f"{cell}_{device.name}", device, True)
              for device in subckt.devices.values()]
+    cells += [(f"{cell}_{device.name}_bare", device, False)
+              for device in subckt.devices.values()
+              if device.model.kind == "pmos"]
     magic.run(devices.generation_script(cells), runs / "devices", mag_folder,
-              outputs=[mag_folder / f"{name}.mag" for name, _ in cells])
-    views = {device.name: devices.read_view(mag_folder / f"{name}.mag",
-                                            device.model.kind)
-             for name, device in cells}
+              outputs=[mag_folder / f"{name}.mag" for name, _, _ in cells])
+    views, bare = {}, {}
+    for name, device, tapped in cells:
+        view = devices.read_view(mag_folder / f"{name}.mag",
+                                 device.model.kind, tapped)
+        (views if tapped else bare)[device.name] = view
 
     # Top cell
-    drawing = floorplan.draw_cell(cell, subckt, recipe, views)
+    drawing = floorplan.draw_cell(cell, subckt, recipe, views, bare)
     gds.parent.mkdir(parents=True, exist_ok=True)
     report = runs / "top" / "drc.txt"
     script = "\n".join([drawing.canvas.tcl(),
@@ -108,7 +113,8 @@ def main(arguments=None):
     box = drawing.box
     print(f"{options.cell}: {box.width / 1000:.2f} um x "
           f"{box.height / 1000:.2f} um = {drawing.area_um2:.0f} um2, "
-          f"{len(drawing.placed)} devices, Magic DRC clean")
+          f"{len(drawing.placed) + len(drawing.caps)} devices, "
+          "Magic DRC clean")
     return 0
 
 

@@ -3,14 +3,15 @@
 # ==============================================================================
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from amaxon import magic
 from amaxon.build import build
+from amaxon.cells import recipe as recipe_of
 from amaxon.layout.devices import generation_script, read_view
-from amaxon.layout.floorplan import Recipe
 from amaxon.magic import MagicError
 from amaxon.netlist import read_netlist
 
@@ -66,13 +67,19 @@ def test_magic_missing_from_the_path(tmp_path, monkeypatch):
 @pytest.fixture(scope="module")
 def generated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("devices")
-    cell = read_netlist(CASES / "neuron_like.spice")
-    names = {"M1": "nmos", "M8": "nmos", "M2": "pmos", "C2": "mim"}
-    cells = [(f"test_{name}", cell.device(name)) for name in names]
+    like = read_netlist(CASES / "neuron_like.spice")
+    grown = read_netlist(CASES / "neuron_grown.spice")
+    devices = {"M1": like.device("M1"), "M8": like.device("M8"),
+               "M2": like.device("M2"), "C2": like.device("C2"),
+               "MNL1": grown.device("MNL1")}
+    cells = [(f"test_{name}", device, True)
+             for name, device in devices.items()]
+    cells.append(("test_M2_bare", devices["M2"], False))
     magic.run(generation_script(cells), folder / "run", folder,
-              outputs=[folder / f"test_{name}.mag" for name in names])
-    return {name: read_view(folder / f"test_{name}.mag", kind)
-            for name, kind in names.items()}
+              outputs=[folder / f"{name}.mag" for name, _, _ in cells])
+    return {name.removeprefix("test_"):
+            read_view(folder / f"{name}.mag", device.model.kind, tapped)
+            for name, device, tapped in cells}
 
 
 def terminals(view):
@@ -91,29 +98,53 @@ def test_pmos_reaches_its_well(generated):
     assert terminals(generated["M2"]) == ["B", "D", "G", "S"]
 
 
+def test_bare_pmos_keeps_its_ring(generated):
+    assert terminals(generated["M2_bare"]) == ["D", "G", "S"]
+    assert generated["M2_bare"].box == generated["M2"].box
+
+
 def test_mim_plates(generated):
-    pins = {pin.terminal: pin for pin in generated["C2"].pins}
+    view = generated["C2"]
+    pins = {pin.terminal: pin for pin in view.pins}
     assert (pins["C0"].layer, pins["C1"].layer) == ("metal4", "metal3")
     assert pins["C1"].rect.width > pins["C0"].rect.width
+    top, capm, plate = pins["C0"].rect, view.capm, pins["C1"].rect
+    assert plate.x0 < capm.x0 < top.x0 and top.x1 < capm.x1 < plate.x1
+    assert plate.y0 < capm.y0 < top.y0 and top.y1 < capm.y1 < plate.y1
+
+
+def test_wide_finger_turns(generated):
+    view = generated["MNL1"]
+    flat = view.oriented("90")
+    assert flat.box.width == view.box.height
+    assert len({pin.via[0] for pin in flat.pins}) == 3
 
 
 # ------------------------------------------------------------------------------
 # Whole cell
 # ------------------------------------------------------------------------------
 
+def built_cell(tmp_path_factory, netlist):
+    root = tmp_path_factory.mktemp("root")
+    recipe = replace(recipe_of("neuron"), caps=("mim",))
+    drawing = build("neuron", CASES / netlist, root, recipe)
+    return root, drawing
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("root")
-    recipe = Recipe(rows=(("nmos",), ("pmos", "mim")),
-                    probes=("MEM", "SPK", "X"))
-    drawing = build("neuron", CASES / "neuron_like.spice", root, recipe)
-    return root, drawing
+    return built_cell(tmp_path_factory, "neuron_like.spice")
+
+
+@pytest.fixture(scope="module")
+def grown(tmp_path_factory):
+    return built_cell(tmp_path_factory, "neuron_grown.spice")
 
 
 def test_cell_is_drc_clean_and_written(built):
     root, drawing = built
     assert (root / "build/gds/neuron.gds").stat().st_size > 0
-    assert len(drawing.placed) == 29
+    assert len(drawing.placed) + len(drawing.caps) == 29
 
 
 def test_ports_are_labelled_in_schematic_order(built):
@@ -135,9 +166,28 @@ def test_probes_are_plain_labels(built):
                          re.MULTILINE)
 
 
-def test_area_stays_near_the_budget(built):
+def test_shared_rings_use_bare_pmos(built):
+    root, drawing = built
+    followers = [item for item in drawing.placed if not item.lead]
+    assert followers
+    text = (root / "build/mag/neuron.mag").read_text()
+    for item in followers:
+        assert f"use neuron_{item.device.name}_bare " in text
+
+
+def test_caps_sit_over_the_rows(built):
     _, drawing = built
-    assert drawing.area_um2 < 4000
+    for cap in drawing.caps:
+        assert any(cap.box.overlaps(item.box) for item in drawing.placed)
+
+
+def test_forty_devices_stay_within_the_area_budget(grown):
+    root, drawing = grown
+    assert len(drawing.placed) + len(drawing.caps) == 40
+    assert drawing.area_um2 <= 2500
+    text = (root / "build/mag/neuron.mag").read_text()
+    assert any(item.turned for item in drawing.placed)
+    assert re.search(r"^transform 0 ", text, re.MULTILINE)
 
 
 @pytest.mark.parametrize("line", [

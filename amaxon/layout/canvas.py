@@ -30,8 +30,8 @@ class Canvas:
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
 
-    def place(self, cell, name, x, y):
-        self.instances.append((cell, name, x, y))
+    def place(self, cell, name, x, y, orientation="0"):
+        self.instances.append((cell, name, x, y, orientation))
 
     def label(self, text, layer, rect, port=None):
         self.labels.append(Label(text, layer, rect, port))
@@ -45,8 +45,9 @@ class Canvas:
                  f"load {self.name}"]
 
         # Instances
-        for cell, name, x, y in self.instances:
-            lines.append(f"getcell {cell} child 0 0 parent "
+        for cell, name, x, y, orientation in self.instances:
+            turn = "" if orientation == "0" else f"{orientation} "
+            lines.append(f"getcell {cell} {turn}child 0 0 parent "
                          f"{microns(x)} {microns(y)}")
             lines.append(f"identify {name}")
 

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from amaxon.layout import LayoutError
-from amaxon.layout.geometry import Rect, bounding, connected_groups, nanometres
+from amaxon.layout.geometry import (Rect, bounding, connected_groups,
+                                    nanometres, turned, turned_point)
 
 # ------------------------------------------------------------------------------
 # Generator calls
@@ -19,6 +20,11 @@ from amaxon.layout.geometry import Rect, bounding, connected_groups, nanometres
 # the cell's own p-tap ring ties to the substrate net.
 FET_SETTINGS = {"guard": 1, "topc": 1, "botc": 0, "full_metal": 1}
 WELL_TAP     = {"viagt": 100}
+
+# A pMOS that shares ring sides with the one on its left is drawn a second
+# time without metal on its tap, because the two taps' contacts would come
+# closer than mcon.2 allows. Its well is reached through the merged well.
+BARE_TAP     = {"viagt": 0}
 
 TCL_PROCEDURE = """\
 proc amaxon_device {name generator overrides} {
@@ -40,8 +46,11 @@ proc amaxon_device {name generator overrides} {
 }"""
 
 
-def overrides(device):
-    """Generator parameters that draw one copy of a netlist device."""
+def overrides(device, tapped=True):
+    """Generator parameters that draw one copy of a netlist device.
+
+    tapped is false for the bare variant of a pMOS.
+    """
     kind = device.model.kind
     length = nanometres(device.length) / 1000
     if kind in ("nmos", "pmos"):
@@ -49,7 +58,7 @@ def overrides(device):
         settings = {"w": finger_width, "l": length, "nf": device.fingers,
                     "m": 1, **FET_SETTINGS}
         if kind == "pmos":
-            settings.update(WELL_TAP)
+            settings.update(WELL_TAP if tapped else BARE_TAP)
         return settings
 
     if kind == "mim":
@@ -66,11 +75,16 @@ def tcl_value(value):
 
 
 def generation_script(cells):
-    """Tcl that draws every (cell name, device) pair and saves it."""
+    """Tcl that draws and saves every (cell name, device) pair.
+
+    A third item in a tuple, when present, is the tapped flag of
+    overrides.
+    """
     lines = [TCL_PROCEDURE]
-    for name, device in cells:
+    for name, device, *tapped in cells:
         pairs = " ".join(f"{key} {tcl_value(value)}"
-                         for key, value in overrides(device).items())
+                         for key, value in overrides(device,
+                                                     *tapped).items())
         lines.append(f"amaxon_device {name} "
                      f"{device.model.name} {{{pairs}}}")
     return "\n".join(lines)
@@ -133,20 +147,81 @@ class Pin:
     via:      tuple
 
 
+# Spacing of the vias on the strips of a turned transistor
+VIA_INSET = 160
+VIA_STEP  = 800
+
+
 @dataclass(frozen=True)
 class View:
-    """A generated device cell: its extent and its pins, in cell units."""
+    """A generated device cell: its extent and its pins, in cell units.
 
-    cell:  str
-    box:   Rect
-    pins:  tuple
+    orientation is how the cell is placed (geometry.ORIENTATIONS), and
+    the box and pins are given as they lie after it.
+    """
+
+    cell:        str
+    box:         Rect
+    pins:        tuple
+    orientation: str  = "0"
+    capm:        Rect = None
+
+    def oriented(self, orientation):
+        """The view of this cell placed in another orientation."""
+        if self.orientation != "0":
+            raise LayoutError(f"{self.cell} is already turned")
+        pins = tuple(Pin(pin.terminal, pin.layer,
+                         turned(pin.rect, orientation),
+                         turned_point(pin.via, orientation))
+                     for pin in self.pins)
+        if orientation in ("90", "270"):
+            pins = upright_vias(self.cell, pins)
+        capm = self.capm and turned(self.capm, orientation)
+        return View(self.cell, turned(self.box, orientation), pins,
+                    orientation, capm)
+
+
+def upright_vias(cell, pins):
+    """Vias of a turned transistor, each in a column of its own.
+
+    Standing pads (gate and tap) are reached at their middles, clear of
+    the ends of the strips beside them. The source and drain strips lie
+    flat and are reached at staggered points from the end away from the
+    gate, so that the stub from a lower strip passes the strips above it
+    on metal2.
+    """
+    standing = [pin for pin in pins if pin.rect.height > pin.rect.width]
+    lying    = sorted((pin for pin in pins if pin not in standing),
+                      key=lambda pin: pin.rect.y0)
+    gate_x = sum(pin.rect.centre[0] for pin in standing) / max(len(standing),
+                                                               1)
+
+    placed = []
+    for pin in standing:
+        placed.append(Pin(pin.terminal, pin.layer, pin.rect, pin.rect.centre))
+    for index, pin in enumerate(lying):
+        if gate_x > pin.rect.centre[0]:
+            x = pin.rect.x0 + VIA_INSET + index * VIA_STEP
+        else:
+            x = pin.rect.x1 - VIA_INSET - index * VIA_STEP
+        if not pin.rect.x0 + VIA_INSET <= x <= pin.rect.x1 - VIA_INSET:
+            raise LayoutError(f"{cell}: strips too short to turn")
+        placed.append(Pin(pin.terminal, pin.layer, pin.rect,
+                          (x, pin.rect.centre[1])))
+
+    columns = sorted(pin.via[0] for pin in placed)
+    if any(high - low < VIA_STEP // 2 for low, high in zip(columns,
+                                                           columns[1:])):
+        raise LayoutError(f"{cell}: pins of the turned device crowd one "
+                          "column")
+    return tuple(placed)
 
 
 def shapes_of(layers, names):
     return [rect for name in names for rect in layers.get(name, [])]
 
 
-def transistor_view(cell, layers, kind):
+def transistor_view(cell, layers, kind, tapped=True):
     """Pins of a transistor: gate pads, source and drain strips, well tap."""
     groups = connected_groups(shapes_of(layers, METAL1))
     gates     = shapes_of(layers, GATES)
@@ -171,7 +246,7 @@ def transistor_view(cell, layers, kind):
     if not gate_pins or len(strips) < 2:
         raise LayoutError(f"{cell}: the generator drew {len(gate_pins)} "
                           f"gates and {len(strips)} diffusion strips")
-    if (kind == "pmos") != bool(tap_pins):
+    if (kind == "pmos" and tapped) != bool(tap_pins):
         raise LayoutError(f"{cell}: {len(tap_pins)} well taps on metal for "
                           f"a {kind}")
 
@@ -198,15 +273,16 @@ def mim_view(cell, layers):
     top, bottom = tops[0], plates[0]
     box = bounding(rect for rects in layers.values() for rect in rects)
     return View(cell, box, (Pin("C0", "metal4", top, top.centre),
-                            Pin("C1", "metal3", bottom, bottom.centre)))
+                            Pin("C1", "metal3", bottom, bottom.centre)),
+                capm=bounding(layers.get("mimcap", [top])))
 
 
-def read_view(path, kind):
+def read_view(path, kind, tapped=True):
     """The View of a generated device cell file."""
     path = Path(path)
     layers = read_mag(path)
     if kind in ("nmos", "pmos"):
-        return transistor_view(path.stem, layers, kind)
+        return transistor_view(path.stem, layers, kind, tapped)
     if kind == "mim":
         return mim_view(path.stem, layers)
     raise LayoutError(f"{path.stem}: no view for a {kind}")

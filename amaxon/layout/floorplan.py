@@ -1,57 +1,200 @@
 # ==============================================================================
-# floorplan.py    Rows, channels, ring and labels of a cell
+# floorplan.py    Rows, channels, MIMs, ring and labels of a cell
 # ==============================================================================
 
 from dataclasses import dataclass
 
-from amaxon.layout import LayoutError, route
+from amaxon.layout import LayoutError, arrange, route
+from amaxon.layout.arrange import (CAP_CLEARANCE, CAP_GAP, CHANNEL_GAP,
+                                   RING_MARGIN, Placed, pack_row, rise_gap)
 from amaxon.layout.canvas import Canvas
 from amaxon.layout.devices import Pin
-from amaxon.layout.geometry import Rect, bounding
-from amaxon.layout.ring import WIDTH as RING_WIDTH, draw_ring
+from amaxon.layout.geometry import Rect, bounding, distance
+from amaxon.layout.ring import IMPLANT, WIDTH as RING_WIDTH, draw_ring
 
 KINDS       = ("nmos", "pmos", "mim")
 TRANSISTORS = ("nmos", "pmos")
 
-# ------------------------------------------------------------------------------
-# Spacing, nm
-# ------------------------------------------------------------------------------
-
-WELL_GAP    = 2200    # between n-wells of unequal nets, or a well and a p-tap
-CAP_GAP     = 2000    # next to a MIM
-ZONE_GAP    = 1000    # between the trunks and the rows
-CHANNEL_GAP = 500     # between a channel and the boxes above and below
-CAP_LIFT    = 1000    # MIM box over its row's base, clear of channel metal3
 LEG_MARGIN  = 300     # leg edge inside its plate's edge
-RING_MARGIN = 1000
+CAPM_SPACE  = 1340    # capm to metal3 that is not its own plate (capm.11)
+RISER_REACH = 100000  # how far beside the rows a riser may stand
 
 
 @dataclass(frozen=True)
 class Recipe:
-    """Placement of a cell as rows of devices, from the bottom up.
+    """Placement of a cell as rows of transistors with MIMs over them.
 
-    A row entry is a device name, or a kind (nmos, pmos, mim) standing for
-    every device of that kind that no entry names, in netlist order. The
-    MIMs of a row come after its transistors and hang into the channel of
-    the row below. substrate is the net of every nMOS body and of the
-    cell's p-tap ring. probes are inner nets that get plain labels.
+    rows run from the bottom up. A row entry is a device name, which
+    puts that device in the row, or a kind (nmos, pmos) standing for every
+    device of that kind that no entry names. A kind in several rows
+    shares its devices among them. Order, orientation and sharing are
+    searched for the smallest cell.
+
+    caps lists the MIMs from left to right over the top of the cell, by
+    name or as mim for every MIM not named. substrate is the net of every
+    nMOS body and of the cell's p-tap ring. probes are inner nets that get
+    plain labels. A transistor taller than turn (um) may be placed on its
+    side. The search runs steps long from each of seeds, and the smallest
+    cell is kept.
     """
 
     rows:      tuple
+    caps:      tuple = ("mim",)
     substrate: str   = "VSS"
     probes:    tuple = ()
+    turn:      float = None
+    steps:     int   = arrange.STEPS
+    seeds:     tuple = arrange.SEEDS
 
 
-@dataclass
-class Placed:
-    """One drawn copy of a netlist device."""
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
 
-    device: object
-    copy:   int
-    view:   object
-    row:    int
-    x:      int = 0
-    y:      int = 0
+def expand_rows(recipe, subckt):
+    """The recipe's rows as lists of netlist devices, and its caps.
+
+    Devices that a kind entry brings in go to its rows in netlist order,
+    in runs of about equal count.
+    """
+    entries = [entry for row in recipe.rows for entry in row] \
+        + list(recipe.caps)
+    named = {entry for entry in entries if entry not in KINDS}
+    for name in sorted(named):
+        subckt.device(name)
+
+    rows = [[] for _ in recipe.rows]
+    used, pools = set(), {}
+
+    def take(device):
+        if device.name in used:
+            raise LayoutError(f"{device.name} is placed twice")
+        used.add(device.name)
+
+    # Named devices and kinds
+    for index, row in enumerate(recipe.rows):
+        for entry in row:
+            if entry == "mim":
+                raise LayoutError("MIMs go over the rows, in caps")
+            if entry in KINDS:
+                if index not in pools.setdefault(entry, []):
+                    pools[entry].append(index)
+                continue
+            device = subckt.device(entry)
+            if device.model.kind == "mim":
+                raise LayoutError(f"{entry} is a MIM, which goes in caps")
+            take(device)
+            rows[index].append(device)
+
+    # Shared kinds
+    for kind, indices in pools.items():
+        found = [device for device in subckt.devices.values()
+                 if device.model.kind == kind and device.name not in named]
+        for number, device in enumerate(found):
+            take(device)
+            rows[indices[number * len(indices) // len(found)]].append(device)
+
+    # MIMs
+    caps = []
+    for entry in recipe.caps:
+        if entry == "mim":
+            found = [device for device in subckt.devices.values()
+                     if device.model.kind == "mim"
+                     and device.name not in named]
+        else:
+            found = [subckt.device(entry)]
+        for device in found:
+            if device.model.kind != "mim":
+                raise LayoutError(f"{device.name} in caps is not a MIM")
+            take(device)
+            caps.append(device)
+
+    missing = [name for name in subckt.devices if name not in used]
+    if missing:
+        raise LayoutError("the recipe places no " + ", ".join(missing))
+    return rows, caps
+
+
+def check_rows(rows, substrate):
+    for device in (device for row in rows for device in row):
+        if device.model.kind not in TRANSISTORS:
+            raise LayoutError(f"{device.name}: no row place for a "
+                              f"{device.model.kind}")
+        if device.model.kind == "nmos" and device.nets["B"] != substrate:
+            raise LayoutError(f"{device.name}: nMOS body on "
+                              f"{device.nets['B']}, but every nMOS "
+                              f"body is the substrate {substrate}")
+
+
+def variants(device, view, turn):
+    """The orientations that a transistor may take, with their views."""
+    found = {"0": view, "h": view.oriented("h")}
+    if turn is not None and view.box.height > turn * 1000 \
+            and device.fingers == 1:
+        try:
+            found["90"]  = view.oriented("90")
+            found["270"] = view.oriented("270")
+        except LayoutError:
+            pass
+    return found
+
+
+def items_of(rows, views, recipe, bare):
+    """Placed copies of the devices, each allowed in its kind's rows."""
+    allowed = {}
+    for index, row in enumerate(recipe.rows):
+        for entry in row:
+            allowed.setdefault(entry, []).append(index)
+
+    placed = []
+    for index, row in enumerate(rows):
+        items = []
+        for device in row:
+            choices = allowed.get(device.name) or allowed[device.model.kind]
+            shapes = variants(device, views[device.name], recipe.turn)
+            plain = None
+            if device.name in bare:
+                plain = {orientation: bare[device.name].oriented(orientation)
+                         for orientation in shapes}
+            for copy in range(device.count):
+                items.append(Placed(device, copy, shapes, row=index,
+                                    rows=tuple(sorted(set(choices))),
+                                    bare=plain))
+        placed.append(items)
+    return placed
+
+
+def stack(rows, channels):
+    """Set every copy's y and each channel's, from the bottom up."""
+    base, lower = 0, []
+    for index, row in enumerate(rows):
+        for item in row:
+            for below in lower:
+                need = rise_gap(below, item)
+                if need and distance(below.box, item.box)[0] < need:
+                    base = max(base, below.box.y1 + need)
+        for item in row:
+            item.y = base - item.view.box.y0
+
+        channel = channels[index]
+        channel.y0 = max(item.box.y1 for item in row) + CHANNEL_GAP
+        base, lower = channel.y1 + CHANNEL_GAP, row
+
+
+# ------------------------------------------------------------------------------
+# MIMs
+# ------------------------------------------------------------------------------
+
+@dataclass(eq=False)
+class Cap:
+    """A MIM over the rows and the channel that its legs end in."""
+
+    device:  object
+    view:    object
+    copy:    int = 0
+    x:       int = 0
+    y:       int = 0
+    channel: int = 0
 
     @property
     def name(self):
@@ -60,186 +203,246 @@ class Placed:
         return f"{self.device.name}_{self.copy}"
 
     @property
-    def kind(self):
-        return self.device.model.kind
-
-    @property
     def box(self):
         return self.view.box.moved(self.x, self.y)
 
-    def pin(self, terminal):
-        return next(pin for net, pin in self.pins()
-                    if pin.terminal == terminal)
+    @property
+    def capm(self):
+        return self.view.capm.moved(self.x, self.y)
 
     def pins(self):
-        """(net, pin) pairs in top-cell units."""
         return [(self.device.nets[pin.terminal],
                  Pin(pin.terminal, pin.layer, pin.rect.moved(self.x, self.y),
                      (pin.via[0] + self.x, pin.via[1] + self.y)))
                 for pin in self.view.pins]
 
-
-# ------------------------------------------------------------------------------
-# Rows
-# ------------------------------------------------------------------------------
-
-def expand_rows(recipe, subckt):
-    """The recipe's rows as lists of netlist devices."""
-    named = {entry for row in recipe.rows for entry in row
-             if entry not in KINDS}
-    for name in sorted(named):
-        subckt.device(name)
-
-    rows, used = [], set()
-    for row in recipe.rows:
-        devices = []
-        for entry in row:
-            if entry in KINDS:
-                found = [device for device in subckt.devices.values()
-                         if device.model.kind == entry
-                         and device.name not in named | used]
-            else:
-                found = [subckt.device(entry)]
-            for device in found:
-                if device.name in used:
-                    raise LayoutError(f"{device.name} is placed twice")
-                used.add(device.name)
-                devices.append(device)
-        rows.append(devices)
-
-    missing = [name for name in subckt.devices if name not in used]
-    if missing:
-        raise LayoutError("the recipe places no " + ", ".join(missing))
-    return rows
+    def plate(self):
+        return next(pin for _, pin in self.pins() if pin.terminal == "C1")
 
 
-def check_rows(rows, substrate):
-    for index, row in enumerate(rows):
-        kinds = [device.model.kind for device in row]
-        if "mim" in kinds and index == 0:
-            raise LayoutError("a MIM needs a channel below it, so it cannot "
-                              "sit in the bottom row")
-        if "mim" in kinds and any(kind in TRANSISTORS for kind in
-                                  kinds[kinds.index("mim"):]):
-            raise LayoutError(f"row {index}: transistors follow a MIM")
-
-        for device in row:
-            if device.model.kind == "nmos" and \
-                    device.nets["B"] != substrate:
-                raise LayoutError(f"{device.name}: nMOS body on "
-                                  f"{device.nets['B']}, but every nMOS "
-                                  f"body is the substrate {substrate}")
+def lift(cap, channel):
+    """y that puts the cap's plate CAP_CLEARANCE above the channel."""
+    plate = next(pin for pin in cap.view.pins if pin.terminal == "C1")
+    return channel.y1 + CAP_CLEARANCE - plate.rect.y0
 
 
-def channel_members(rows):
-    """For each row, the nets that need a track in the channel above it."""
-    members = [{} for _ in rows]
-    for index, row in enumerate(rows):
-        for device in row:
-            if device.model.kind == "mim":
-                for net in device.nets.values():
-                    members[index - 1].setdefault(net)
-                continue
-            for terminal, net in device.nets.items():
-                if not (terminal == "B" and device.model.kind == "nmos"):
-                    members[index].setdefault(net)
-    return members
+def hang_caps(caps, channels, content):
+    """Place the caps left to right over the top, each over a channel.
 
-
-def gap(left, right):
-    """Space between the boxes of two neighbours in a row.
-
-    nMOS rings abut, and so do the n-wells of pMOS with one body net,
-    which merge into one well.
+    A cap hangs over the highest channel that lets it stay under the top
+    of the ring, or over the lowest when none does.
     """
-    kinds = (left.model.kind, right.model.kind)
-    if "mim" in kinds:
-        return CAP_GAP
-    if kinds == ("nmos", "nmos"):
-        return 0
-    if kinds == ("pmos", "pmos") and left.nets["B"] == right.nets["B"]:
-        return 0
-    return WELL_GAP
+    edge = RING_MARGIN + RING_WIDTH
+    top = content.y1 + edge
+    x = content.x0 - edge
+    ordered = [channels[index] for index in sorted(channels)]
+    for cap in caps:
+        cap.x = x - cap.view.box.x0
+        cap.channel = ordered[0].index
+        for channel in ordered:
+            if lift(cap, channel) + cap.view.box.y1 <= top:
+                cap.channel = channel.index
+        cap.y = lift(cap, channels[cap.channel])
+        x = cap.box.x1 + CAP_GAP
 
 
-def place_columns(rows, views, left):
-    """Placed copies with x set, each row packed from left."""
-    placed = []
+def plan_legs(caps, channels, low):
+    """A free column in the cap's channel for each plate's leg.
+
+    Legs stay right of low, the left end of the rows. A cap beyond the
+    right end of the rows takes its channel's tracks out to its legs.
+    """
+    legs = []
+    for cap in caps:
+        channel = channels[cap.channel]
+        for net, pin in cap.pins():
+            left  = max(pin.rect.x0 + LEG_MARGIN + route.LEG // 2, low)
+            right = pin.rect.x1 - LEG_MARGIN - route.LEG // 2
+            xs = channel.columns.get(net)
+            target = (min(xs) + max(xs)) // 2 if xs else (left + right) // 2
+            x = route.free_x(channel.blocked("leg"), left, right, target)
+            if x is None:
+                raise LayoutError(f"channel {channel.index}: no free "
+                                  f"column for a leg of {cap.name} "
+                                  f"between x = {left} and {right} nm")
+            channel.add_column(net, x, "leg")
+            legs.append((cap, pin.terminal, x))
+    return legs
+
+
+def check_caps(canvas, caps):
+    """Refuse metal3 that comes near a capm other than its own plate's."""
+    for cap in caps:
+        plate, capm = cap.plate().rect, cap.capm
+        for rect in canvas.rects("metal3"):
+            if rect.touches(plate):
+                continue
+            if max(distance(rect, capm)) < CAPM_SPACE:
+                raise LayoutError(f"metal3 at {rect} lies within "
+                                  f"{CAPM_SPACE} nm of the MIM of "
+                                  f"{cap.name}")
+        for other in caps:
+            if other is not cap and max(distance(other.box, cap.box)) \
+                    < CAP_GAP:
+                raise LayoutError(f"{cap.name} and {other.name} overlap")
+
+
+# ------------------------------------------------------------------------------
+# Risers
+# ------------------------------------------------------------------------------
+
+def plan_risers(channels, substrate, low, high):
+    """Metal2 columns that join each net's tracks in successive channels."""
+    risers = []
+    present = {}
+    for index in sorted(channels):
+        for net in channels[index].columns:
+            if net != substrate:
+                present.setdefault(net, []).append(index)
+
+    for net in sorted(present):
+        indices = present[net]
+        for lower, upper in zip(indices, indices[1:]):
+            crossed = [channels[index] for index in range(lower, upper + 1)]
+            blocked = [interval for channel in crossed
+                       for interval in channel.blocked("riser")]
+
+            # Anywhere in both spans costs no track length
+            spans = [(min(channels[index].columns[net]),
+                      max(channels[index].columns[net]))
+                     for index in (lower, upper)]
+            start = max(span[0] for span in spans)
+            end = min(span[1] for span in spans)
+            start, end = min(start, end), max(start, end)
+            x = route.free_x(blocked, start, end, start)
+
+            # Beside the rows there is always room, at the cost of width
+            if x is None:
+                x = route.free_x(blocked, low - RISER_REACH,
+                                 high + RISER_REACH, (start + end) // 2)
+
+            channels[lower].add_column(net, x, "riser")
+            channels[upper].add_column(net, x, "riser")
+            for channel in crossed[1:-1]:
+                channel.add_crossing(x)
+            risers.append((net, lower, upper, x))
+    return risers
+
+
+def open_substrate(channels, substrate, low, high):
+    """Run the substrate's tracks out to the nearer side of the ring."""
+    for channel in channels.values():
+        xs = channel.columns.get(substrate)
+        if xs:
+            side = "left" if min(xs) - low <= high - max(xs) else "right"
+            channel.open_side[substrate] = side
+
+
+# ------------------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Plan:
+    """Rows, channels and wires of one arrangement, ready to draw."""
+
+    rows:     list
+    caps:     list
+    channels: dict
+    legs:     list
+    risers:   list
+
+    @property
+    def placed(self):
+        return [item for row in self.rows for item in row]
+
+    @property
+    def outer(self):
+        """The ring's outer edge, taken from the boxes and channel bands."""
+        placed = self.placed
+        xs = [x for *_, x in self.risers + self.legs]
+        low = min([item.box.x0 for item in placed] + xs)
+        high = max([item.box.x1 for item in placed] + xs)
+        content = bounding([item.box for item in placed]
+                           + [Rect(low, channel.y0, high, channel.y1)
+                              for channel in self.channels.values()
+                              if channel.count])
+        return bounding([content.grown(RING_MARGIN + RING_WIDTH)]
+                        + [cap.box for cap in self.caps])
+
+    @property
+    def area_um2(self):
+        box = self.outer.grown(IMPLANT)
+        return box.width * box.height / 1e6
+
+
+def plan(rows, caps, substrate):
+    """Stubs, legs, risers and tracks of rows in their arranged order."""
     for index, row in enumerate(rows):
-        cursor, previous = left, None
-        for device in row:
-            view = views[device.name]
-            for copy in range(device.count):
-                if previous is not None:
-                    cursor += gap(previous, device)
-                item = Placed(device, copy, view, index, x=cursor - view.box.x0)
-                placed.append(item)
-                cursor, previous = item.box.x1, device
-    return placed
-
-
-def plan_channels(placed, members, trunk_x, substrate):
-    """Channels with every column placed and every net on a track."""
-    channels = {index: route.Channel(index)
-                for index, nets in enumerate(members) if nets}
+        for item in row:
+            item.row = index
+    width = max(pack_row(row, 0) for row in rows)
 
     # Stubs
-    for item in placed:
-        if item.kind in TRANSISTORS:
-            for net, pin in item.pins():
-                channels[item.row].add_stub(net, pin.via[0])
+    channels = {index: route.Channel(index) for index in range(len(rows))}
+    for row in rows:
+        for item in row:
+            for net, pin in item.wired_pins():
+                channels[item.row].add_column(net, pin.via[0])
 
-    # MIM legs
-    legs = []
-    for item in placed:
-        if item.kind == "mim":
-            channel = channels[item.row - 1]
-            for net, pin in item.pins():
-                low  = pin.rect.x0 + LEG_MARGIN + route.LEG // 2
-                high = pin.rect.x1 - LEG_MARGIN - route.LEG // 2
-                legs.append((item, pin.terminal, channel.add_leg(net, low,
-                                                                 high)))
-
-    # Trunks and the substrate
+    # Caps over the channels as the stubs alone stack them
+    open_substrate(channels, substrate, 0, width)
     for channel in channels.values():
-        for net, x in trunk_x.items():
-            if net in channel.columns:
-                channel.add_column(net, x)
-        if substrate in channel.columns:
-            channel.open_left.add(substrate)
         channel.assign_tracks()
-    return channels, legs
+    stack(rows, channels)
+    content = bounding([item.box for row in rows for item in row]
+                       + [Rect(0, channel.y0, width, channel.y1)
+                          for channel in channels.values()])
+    hang_caps(caps, channels, content)
+
+    # Legs, risers and the final tracks
+    legs = plan_legs(caps, channels, 0)
+    risers = plan_risers(channels, substrate, 0, width)
+    open_substrate(channels, substrate, 0, width)
+    for channel in channels.values():
+        channel.assign_tracks()
+    stack(rows, channels)
+    for cap in caps:
+        cap.y = lift(cap, channels[cap.channel])
+    return Plan(rows, caps, channels, legs, risers)
 
 
-def place_rows(rows, placed, channels):
-    """Set every copy's y and each channel's, from the bottom up.
+def best_plan(rows, caps, recipe):
+    """The smallest plan over the recipe's search seeds.
 
-    A row starts above the channel below it, and above any lower MIM
-    that it would otherwise run into.
+    Every search starts from the rows as given, so that the result does
+    not depend on the order in which the seeds are tried.
     """
-    base, caps_below = 0, []
-    for index in range(len(rows)):
-        items = [item for item in placed if item.row == index]
-        if items:
-            low  = min(item.box.x0 for item in items) - CAP_GAP
-            high = max(item.box.x1 for item in items) + CAP_GAP
-            for cap in caps_below:
-                if cap.box.x0 < high and low < cap.box.x1:
-                    base = max(base, cap.box.y1 + CAP_GAP)
+    start = [list(row) for row in rows]
+    items = [item for row in rows for item in row]
+    views = [cap.view for cap in caps]
 
-        fets = [item for item in items if item.kind in TRANSISTORS]
-        caps = [item for item in items if item.kind == "mim"]
-        for item in fets:
-            item.y = base - item.view.box.y0
-        for item in caps:
-            item.y = base + CAP_LIFT - item.view.box.y0
-        caps_below.extend(caps)
+    best, refusal = None, None
+    for seed in recipe.seeds:
+        for item in items:
+            item.orientation = "0"
+        arranged, _ = arrange.arrange(start, recipe.substrate, views,
+                                      recipe.steps, seed)
+        try:
+            found = plan(arranged, caps, recipe.substrate)
+        except LayoutError as error:
+            refusal = error
+            continue
+        if best is None or found.area_um2 < best[0]:
+            best = (found.area_um2, arranged,
+                    [item.orientation for item in items])
 
-        top = max((item.box.y1 for item in fets), default=base)
-        base = top + CHANNEL_GAP
-        if index in channels:
-            channels[index].y0 = top + CHANNEL_GAP
-            base = channels[index].y1 + CHANNEL_GAP
+    if best is None:
+        raise refusal
+    _, arranged, orientations = best
+    for item, orientation in zip(items, orientations):
+        item.orientation = orientation
+    return plan(arranged, caps, recipe.substrate)
 
 
 # ------------------------------------------------------------------------------
@@ -251,67 +454,77 @@ class Drawing:
     canvas: Canvas
     box:    Rect
     placed: list
+    caps:   list = ()
 
     @property
     def area_um2(self):
         return self.box.width * self.box.height / 1e6
 
 
-def draw_cell(name, subckt, recipe, views):
-    """The top cell of subckt, laid out by recipe with the device views."""
+def draw_cell(name, subckt, recipe, views, bare=None):
+    """The top cell of subckt, laid out by recipe with the device views.
+
+    bare holds the views of pMOS drawn without metal on their taps.
+    """
     if recipe.substrate not in subckt.nets():
         raise LayoutError(f"substrate net {recipe.substrate} is not in "
                           f"{subckt.name}")
-    rows = expand_rows(recipe, subckt)
-    check_rows(rows, recipe.substrate)
+    devices, cap_devices = expand_rows(recipe, subckt)
+    check_rows(devices, recipe.substrate)
+    if not any(devices):
+        raise LayoutError(f"{subckt.name} has no transistor to lay out")
 
-    members = channel_members(rows)
-    shared = sorted({net for channel in members for net in channel
-                     if net != recipe.substrate
-                     and sum(net in other for other in members) > 1})
-    trunk_x = {net: index * route.TRUNK_PITCH + route.TRUNK_PITCH // 2
-               for index, net in enumerate(shared)}
-
-    left = len(shared) * route.TRUNK_PITCH + ZONE_GAP
-    placed = place_columns(rows, views, left)
-    channels, legs = plan_channels(placed, members, trunk_x,
-                                   recipe.substrate)
-    place_rows(rows, placed, channels)
-    ordered = [channels[index] for index in sorted(channels)]
+    # Arrangement
+    caps = [Cap(device, views[device.name], copy) for device in cap_devices
+            for copy in range(device.count)]
+    rows = items_of(devices, views, recipe, bare or {})
+    kept = {old: new for new, old in enumerate(index for index, row
+                                               in enumerate(rows) if row)}
+    rows = [row for row in rows if row]
+    for item in (item for row in rows for item in row):
+        item.rows = tuple(kept[index] for index in item.rows if index in kept)
+    chosen = best_plan(rows, caps, recipe)
+    placed, channels = chosen.placed, chosen.channels
+    legs, risers = chosen.legs, chosen.risers
     canvas = Canvas(name)
 
     # Devices
     for item in placed:
-        canvas.place(item.view.cell, item.name, item.x, item.y)
+        canvas.place(item.view.cell, item.name, item.x, item.y,
+                     item.orientation)
+    for cap in caps:
+        canvas.place(cap.view.cell, cap.name, cap.x, cap.y)
 
     # Stubs
     for item in placed:
-        if item.kind in TRANSISTORS:
-            for net, pin in item.pins():
-                route.stub(canvas, channels[item.row], net, *pin.via)
+        for net, pin in item.wired_pins():
+            route.stub(canvas, channels[item.row], net, *pin.via)
 
     # MIM legs
-    for item, terminal, x in legs:
-        route.leg(canvas, channels[item.row - 1], item.device.nets[terminal],
-                  x, item.pin(terminal))
+    for cap, terminal, x in legs:
+        pin = next(pin for _, pin in cap.pins() if pin.terminal == terminal)
+        route.leg(canvas, channels[cap.channel], cap.device.nets[terminal],
+                  x, pin)
 
-    # Trunks
-    for net, x in trunk_x.items():
-        route.trunk(canvas, ordered, net, x)
+    # Risers
+    for net, lower, upper, x in risers:
+        route.riser(canvas, channels[lower], channels[upper], net, x)
 
-    # Tracks
+    # Ring extent
     content = bounding([item.box for item in placed]
                        + [rect for _, rect in canvas.shapes])
-    inner = content.grown(RING_MARGIN)
+    outer = bounding([content.grown(RING_MARGIN + RING_WIDTH)]
+                     + [cap.box for cap in caps])
+    inner = outer.grown(-RING_WIDTH)
+
+    # Tracks
     tracks = {}
-    for channel in ordered:
-        for net, rect in route.draw_tracks(canvas, channel,
-                                           inner.x0 - RING_WIDTH).items():
+    for index in sorted(channels):
+        drawn = route.draw_tracks(canvas, channels[index], outer.x0,
+                                  outer.x1)
+        for net, rect in drawn.items():
             tracks.setdefault(net, rect)
-            for item in placed:
-                if item.kind == "mim" and rect.overlaps(item.box):
-                    raise LayoutError(f"track of {net} runs under "
-                                      f"{item.name}")
+    check_caps(canvas, caps)
 
     # Guard ring
     ring = draw_ring(canvas, inner)
@@ -328,4 +541,4 @@ def draw_cell(name, subckt, recipe, views):
         if probe in tracks and probe not in subckt.ports:
             canvas.label(probe, "metal1", tracks[probe])
 
-    return Drawing(canvas, inner.grown(RING_WIDTH), placed)
+    return Drawing(canvas, outer.grown(IMPLANT), placed, caps)

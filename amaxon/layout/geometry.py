@@ -79,6 +79,40 @@ class Rect:
                     max(self.x1, other.x1), max(self.y1, other.y1))
 
 
+# ------------------------------------------------------------------------------
+# Orientations
+# ------------------------------------------------------------------------------
+
+# Magic's names of a cell's orientation and the matrix (a, b, d, e) that
+# takes child (x, y) to parent (a x + b y, d x + e y)
+ORIENTATIONS = {
+    "0":   (1, 0, 0, 1),
+    "h":   (-1, 0, 0, 1),
+    "90":  (0, 1, -1, 0),
+    "270": (0, -1, 1, 0),
+}
+
+
+def turned_point(point, orientation):
+    a, b, d, e = ORIENTATIONS[orientation]
+    x, y = point
+    return (a * x + b * y, d * x + e * y)
+
+
+def turned(rect, orientation):
+    """rect as it lies in the parent of a cell placed in orientation."""
+    x0, y0 = turned_point((rect.x0, rect.y0), orientation)
+    x1, y1 = turned_point((rect.x1, rect.y1), orientation)
+    return Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def distance(first, second):
+    """Gap between two rectangles along x and y, 0 where they overlap."""
+    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
+    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
+    return dx, dy
+
+
 def bounding(rects):
     rects = list(rects)
     if not rects:

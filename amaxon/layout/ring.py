@@ -10,6 +10,7 @@ from amaxon.layout.geometry import Rect
 WIDTH         = 600
 CONTACT       = 170
 CORNER_MARGIN = 200
+IMPLANT       = 125     # p+ implant that the GDS grows around the tap
 
 
 class Sides(NamedTuple):

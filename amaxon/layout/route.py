@@ -1,12 +1,12 @@
 # ==============================================================================
-# route.py    Channel tracks, pin stubs, MIM legs and trunks
+# route.py    Channel tracks, pin stubs, risers and MIM legs
 # ==============================================================================
 
 import math
 from dataclasses import dataclass, field
 
 from amaxon.layout import LayoutError
-from amaxon.layout.geometry import Rect
+from amaxon.layout.geometry import GRID, Rect
 
 # ------------------------------------------------------------------------------
 # Dimensions, nm
@@ -23,20 +23,20 @@ TRACK          = 260
 PITCH          = 440
 TRACK_END      = 250     # track beyond its outermost via
 TRACK_SPACE    = 300     # between two nets' pieces on one track
-CHANNEL_MARGIN = 300
+CHANNEL_MARGIN = 150
 STACK_METAL2   = 370
 STACK_METAL3   = 500
 LEG            = 400
-TRUNK          = 260
-TRUNK_PITCH    = 500
 
-# Centre distances that a MIM leg keeps from other columns of its channel
-STUB_CLEARANCE = 600
-LEG_CLEARANCE  = 1000
-LEG_STEP       = 50
+# Centre distances between the vertical wires of a channel
+RISER_CLEARANCE = 450     # metal2 to metal2
+STUB_CLEARANCE  = 600     # a MIM leg's via stack to metal2
+LEG_CLEARANCE   = 1000    # two via stacks
 
 # Two pads of one net closer than this on a track are joined on metal2
 BRIDGE_GAP = 300
+
+SIDES = ("left", "right")
 
 
 # ------------------------------------------------------------------------------
@@ -47,51 +47,53 @@ BRIDGE_GAP = 300
 class Channel:
     """A band of horizontal metal1 tracks above a row of transistors.
 
-    Vertical metal2 stubs rise from the row's pins and MIM legs come down
-    from above, each to a via on its own net's track only. As nothing
-    enters from above except at free columns, nets whose spans do not
-    overlap share a track.
+    Every vertical wire that reaches the channel is a column at some x:
+    stubs rise from the row's pins, risers join the net's tracks in other
+    channels, and MIM legs come down from a plate above. Each wire ends on
+    a via on its own net's track only, and the wires keep their clearances
+    from each other, so nets whose spans do not overlap share a track.
     """
 
     index:     int
     y0:        int  = 0
     columns:   dict = field(default_factory=dict)
-    stubs:     list = field(default_factory=list)
-    legs:      list = field(default_factory=list)
-    open_left: set  = field(default_factory=set)
+    wires:     list = field(default_factory=list)
+    open_side: dict = field(default_factory=dict)
     tracks:    dict = field(default_factory=dict)
 
     # Planning
-    def add_column(self, net, x):
+    def add_column(self, net, x, kind="stub"):
+        """A wire of net at x that ends on the net's track."""
         self.columns.setdefault(net, []).append(x)
+        self.wires.append((x, kind))
 
-    def add_stub(self, net, x):
-        self.stubs.append(x)
-        self.add_column(net, x)
+    def add_crossing(self, x):
+        """A riser that passes through the channel without a via."""
+        self.wires.append((x, "riser"))
 
-    def free_column(self, low, high):
-        """The leftmost x in low..high clear of the other columns."""
-        for x in range(low, high + 1, LEG_STEP):
-            if all(abs(x - other) >= STUB_CLEARANCE for other in self.stubs) \
-                    and all(abs(x - other) >= LEG_CLEARANCE
-                            for other in self.legs):
-                return x
-        raise LayoutError(f"channel {self.index}: no free column for a leg "
-                          f"between x = {low} and {high} nm")
-
-    def add_leg(self, net, low, high):
-        x = self.free_column(low, high)
-        self.legs.append(x)
-        self.add_column(net, x)
-        return x
+    def blocked(self, kind):
+        """Open intervals of x where a new wire of kind cannot go."""
+        intervals = []
+        for x, other in self.wires:
+            if kind == "leg" and other == "leg":
+                clearance = LEG_CLEARANCE
+            elif "leg" in (kind, other):
+                clearance = STUB_CLEARANCE
+            else:
+                clearance = RISER_CLEARANCE
+            intervals.append((x - clearance, x + clearance))
+        return intervals
 
     def span(self, net):
         xs = self.columns[net]
-        start = -math.inf if net in self.open_left else min(xs) - TRACK_END
-        return start, max(xs) + TRACK_END
+        side = self.open_side.get(net)
+        start = -math.inf if side == "left" else min(xs) - TRACK_END
+        end = math.inf if side == "right" else max(xs) + TRACK_END
+        return start, end
 
     def assign_tracks(self):
         """Left-edge packing of the nets' spans onto tracks."""
+        self.tracks = {}
         ends = []
         for net in sorted(self.columns, key=lambda name: (self.span(name),
                                                           name)):
@@ -111,9 +113,12 @@ class Channel:
         return list(self.columns)
 
     @property
+    def count(self):
+        return max(self.tracks.values(), default=-1) + 1
+
+    @property
     def height(self):
-        count = max(self.tracks.values()) + 1
-        return 2 * CHANNEL_MARGIN + TRACK + (count - 1) * PITCH
+        return track_band(self.count)
 
     @property
     def y1(self):
@@ -125,12 +130,55 @@ class Channel:
         return (self.y0 + CHANNEL_MARGIN + TRACK // 2
                 + self.tracks[net] * PITCH)
 
-    def track_rect(self, net, left=None):
-        """The track of net, from left (or its first via) past its last via."""
+    def track_rect(self, net, left, right):
+        """The track of net past its outer vias, or out to an open side."""
         xs = self.columns[net]
         y = self.track_y(net)
-        x0 = min(xs) - TRACK_END if left is None else left
-        return Rect(x0, y - TRACK // 2, max(xs) + TRACK_END, y + TRACK // 2)
+        side = self.open_side.get(net)
+        x0 = left if side == "left" else min(xs) - TRACK_END
+        x1 = right if side == "right" else max(xs) + TRACK_END
+        return Rect(x0, y - TRACK // 2, x1, y + TRACK // 2)
+
+
+def track_band(count):
+    """Height of a channel with count tracks."""
+    if count == 0:
+        return 0
+    return 2 * CHANNEL_MARGIN + TRACK + (count - 1) * PITCH
+
+
+def free_x(blocked, low, high, target):
+    """The x in low..high on the grid nearest to target outside blocked.
+
+    blocked holds open intervals. Returns None when every x is blocked.
+    """
+    low = -(-low // GRID) * GRID
+    high = (high // GRID) * GRID
+    if low > high:
+        return None
+
+    # Free stretches between the merged blocked intervals
+    free, cursor = [], low
+    for start, end in sorted(blocked):
+        if start >= cursor:
+            free.append((cursor, min(start, high)))
+        cursor = max(cursor, end)
+        if cursor > high:
+            break
+    if cursor <= high:
+        free.append((cursor, high))
+
+    best = None
+    for start, end in free:
+        start = -(-start // GRID) * GRID
+        end = (end // GRID) * GRID
+        if start > end:
+            continue
+        x = min(max(target, start), end)
+        x = min(max((x // GRID) * GRID, start), end)
+        if best is None or abs(x - target) < abs(best - target):
+            best = x
+    return best
 
 
 def via1_on_track(canvas, channel, net, x):
@@ -140,7 +188,7 @@ def via1_on_track(canvas, channel, net, x):
 
 
 # ------------------------------------------------------------------------------
-# Stubs, legs and trunks
+# Stubs, risers and legs
 # ------------------------------------------------------------------------------
 
 def stub(canvas, channel, net, x, y):
@@ -154,6 +202,15 @@ def stub(canvas, channel, net, x, y):
         raise LayoutError(f"pin of {net} at ({x}, {y}) is above its track")
     canvas.paint("metal2", Rect(x - STUB // 2, y, x - STUB // 2 + STUB, top))
     via1_on_track(canvas, channel, net, x)
+
+
+def riser(canvas, lower, upper, net, x):
+    """A metal2 wire at x from the net's track in lower to its track in upper."""
+    bottom, top = lower.track_y(net), upper.track_y(net)
+    canvas.paint("metal2", Rect(x - STUB // 2, bottom,
+                                x - STUB // 2 + STUB, top))
+    via1_on_track(canvas, lower, net, x)
+    via1_on_track(canvas, upper, net, x)
 
 
 def leg(canvas, channel, net, x, plate):
@@ -177,27 +234,15 @@ def leg(canvas, channel, net, x, plate):
     canvas.paint("via1",   Rect.around(x, y, VIA1, VIA1))
 
 
-def trunk(canvas, channels, net, x):
-    """A metal2 trunk at x joining the net's tracks in several channels."""
-    ys = [channel.track_y(net) for channel in channels if net in channel.tracks]
-    canvas.paint("metal2", Rect(x - TRUNK // 2, min(ys) - PAD_HEIGHT // 2,
-                                x - TRUNK // 2 + TRUNK,
-                                max(ys) + PAD_HEIGHT // 2))
-    for channel in channels:
-        if net in channel.tracks:
-            via1_on_track(canvas, channel, net, x)
-
-
 # ------------------------------------------------------------------------------
 # Tracks
 # ------------------------------------------------------------------------------
 
-def draw_tracks(canvas, channel, left):
-    """Metal1 tracks; nets open to the left run out to x = left."""
+def draw_tracks(canvas, channel, left, right):
+    """Metal1 tracks; nets open to a side run out to left or right."""
     rects = {}
     for net in channel.nets:
-        rect = channel.track_rect(net,
-                                  left if net in channel.open_left else None)
+        rect = channel.track_rect(net, left, right)
         canvas.paint("metal1", rect)
         rects[net] = rect
 
@@ -205,7 +250,7 @@ def draw_tracks(canvas, channel, left):
         xs = sorted(channel.columns[net])
         y = channel.track_y(net)
         for low, high in zip(xs, xs[1:]):
-            if high - low - PAD_WIDTH < BRIDGE_GAP:
+            if high - low - STACK_METAL2 < BRIDGE_GAP:
                 canvas.paint("metal2", Rect(low, y - PAD_HEIGHT // 2,
                                             high, y + PAD_HEIGHT // 2))
     return rects
