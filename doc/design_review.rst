@@ -425,6 +425,73 @@ ff_hot in that order.
        at 22 of 2001 points at tt, and the firing point came out at 0.05 V
      - DC sweep of the extracted cell, with and without KLU
 
+The figures of the second drawing are listed below, from
+``signoff run signoff/pulse_ring.toml`` on a clean clone (extracted cell, with
+the schematic run by the same testbench). The limits in the last column are
+the project's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - td, extracted (us)
+     - 32.27
+     - 37.05
+     - 28.63
+     -
+   * - tw / td, extracted
+     - 1.612
+     - 1.586
+     - 1.575
+     - 1.3 to 1.7, met
+   * - tready / td, extracted
+     - 2.692
+     - 2.741
+     - 2.871
+     - 2.2 to 3.5, met
+   * - td ratio, extracted over schematic
+     - 1.060
+     - 1.064
+     - 1.067
+     - 0.9 to 1.1, met
+   * - tw ratio
+     - 1.127
+     - 1.136
+     - 1.130
+     - 0.9 to 1.1, not met
+   * - tready ratio
+     - 1.096
+     - 1.066
+     - 1.133
+     - 0.9 to 1.1, not met at ff_hot
+   * - gain region (mV)
+     - 205.9
+     - 142.5
+     - 278.6
+     -
+   * - supply of one neuron firing once per 6 td (nA)
+     - 106.3
+     - 72.5
+     - 157.5
+     -
+   * - area (um2)
+     - 1,976
+     -
+     -
+     - at most 2,500, met
+
+The extracted spike is longer than the schematic's at every corner. The
+membrane carries about 60 fF of wiring, 7 fF of it to PULSE, which adds to
+Cfb, and 5 fF to the NB rail of the reset source. A schematic run with the
+membrane's extracted couplings and 20 fF on each node of the chain added
+gave 3.1 us of the 5.8 us found at tt, so part of the difference is not yet
+explained.
+
 -------------------------------------
 4  Review of the neuron change
 -------------------------------------
