@@ -14,8 +14,9 @@ from amaxon.layout import LayoutError, arrange, route
 from amaxon.layout.canvas import Canvas
 from amaxon.layout.devices import (Pin, View, overrides, read_mag,
                                    transistor_view)
-from amaxon.layout.floorplan import (CAPM_SPACE, Recipe, check_caps,
-                                     draw_cell, expand_rows, plan_risers)
+from amaxon.layout.floorplan import (CAPM_SPACE, SHORT_LEG_CLEARANCE, Recipe,
+                                     check_caps, draw_cell, expand_rows,
+                                     plan_legs, plan_risers)
 from amaxon.layout.geometry import (Rect, bounding, connected_groups,
                                     distance, nanometres, turned,
                                     turned_point)
@@ -293,6 +294,58 @@ def test_risers_between_apart_reaches_lengthen_both():
     assert joined[0]["A"] == (0, 550)
     assert joined[1]["A"] == (550, 1200)
     assert joined[2] == {"VSS": (0, 10)}
+
+
+@pytest.mark.parametrize("anchor, extra", [((1200, 2000), 0),
+                                           ((1210, 2000), 10),
+                                           ((-500, -10), 10)])
+def test_leg_just_beyond_the_reach_lengthens_the_wire(anchor, extra):
+    reaches = [{"MEM": (0, 1000)}, {"X": (0, 10)}, {"MEM": (200, 1200)}]
+    base = 1000 + 1000 + 2 * arrange.RISE_LENGTH
+    assert arrange.wire_length(reaches, "MEM") == base
+    assert arrange.wire_length(reaches, "MEM", [anchor]) == base + extra
+
+
+def test_short_net_wire_costs_area(neuron):
+    device = neuron.device("M9")
+    item, net = placed(device, transistor("pmos")), device.nets["D"]
+    plain = arrange.estimate([[item]], "VSS", [])
+    length = arrange.wire_length([arrange.reach([item])], net, [(9000,
+                                                                9500)])
+    costed = arrange.estimate([[item]], "VSS", [],
+                              short={net: [(9000, 9500)]}, wire_cost=2.0)
+    assert length > 0
+    assert costed == pytest.approx(plain + 2.0 * length / 1000)
+
+
+class PlateStandIn:
+    """Two plates side by side that share one channel."""
+
+    name, channel = "C", 0
+
+    def __init__(self, width):
+        self.rects = {"C0": Rect(0, 0, width, 5000),
+                      "C1": Rect(0, 0, width, 5000)}
+        self.device = type("Device", (), {"nets": {"C0": "MEM",
+                                                   "C1": "PULSE"}})
+
+    def pins(self):
+        return [(self.device.nets[terminal],
+                 Pin(terminal, "metal4", rect, (0, 0)))
+                for terminal, rect in self.rects.items()]
+
+
+@pytest.mark.parametrize("width, short, apart", [
+    (10000, ("MEM",), True),
+    (10000, (), False),
+    (3600, ("MEM",), False)])
+def test_short_net_legs_keep_apart_where_the_plate_has_room(width, short,
+                                                           apart):
+    channel = route.Channel(0)
+    legs = plan_legs([PlateStandIn(width)], {0: channel}, 0, short)
+    distance = abs(legs[0][2] - legs[1][2])
+    assert (distance >= SHORT_LEG_CLEARANCE) == apart
+    assert distance >= route.LEG_CLEARANCE
 
 
 def test_search_is_repeatable(neuron):

@@ -5,11 +5,16 @@
 from amaxon.layout.floorplan import Recipe
 
 # Five rows open to either kind, so that the search can balance the long
-# nMOS against the many short pMOS as the schematic changes
+# nMOS against the many short pMOS as the schematic changes. Wire on the
+# membrane and spike nets is weighed against area, because its capacitance
+# sets how far the extracted timing lies from the schematic's.
 RECIPE = Recipe(
     rows      = (("nmos", "pmos"),) * 5,
     caps      = ("CM", "mim"),
     substrate = "VSS",
     probes    = ("MEM", "SPK", "X"),
     turn      = 6.0,
+    short     = ("MEM", "SPKB", "PULSE", "X", "SPK", "Z1", "Z0", "S1G",
+                 "S2G"),
+    wire_cost = 8.0,
 )

@@ -32,6 +32,9 @@ HOT   = 40.0      # um2
 COLD  = 0.2
 MEMO  = 200000    # packed rows kept between steps
 
+# Vertical run taken for each channel that a short net's riser crosses
+RISE_LENGTH = 6000
+
 
 # ------------------------------------------------------------------------------
 # Placed devices
@@ -228,6 +231,25 @@ def spans_of(found, substrate, left, right):
 # Estimate
 # ------------------------------------------------------------------------------
 
+def wire_length(reaches, net, anchors=()):
+    """Estimated wire of net in nm: track reaches, risers and leg runs.
+
+    anchors are the (low, high) x ranges where the net's MIM legs may
+    stand. A leg outside the net's reach adds the run out to it.
+    """
+    indices = [index for index, found in enumerate(reaches) if net in found]
+    if not indices:
+        return 0
+    length = sum(reaches[index][net][1] - reaches[index][net][0]
+                 for index in indices)
+    length += RISE_LENGTH * (indices[-1] - indices[0])
+    low = min(reaches[index][net][0] for index in indices)
+    high = max(reaches[index][net][1] for index in indices)
+    for start, end in anchors:
+        length += max(start - high, low - end, 0)
+    return length
+
+
 def row_figures(row, memo):
     """Right edge, height, stub reach and kinds of a row packed from 0."""
     key = tuple((id(item), item.orientation) for item in row)
@@ -242,11 +264,13 @@ def row_figures(row, memo):
     return found
 
 
-def estimate(rows, substrate, caps, memo=None):
-    """Area in um2 of a cell with these rows.
+def estimate(rows, substrate, caps, memo=None, short=None, wire_cost=0.0):
+    """Area in um2 of a cell with these rows, plus the cost of short nets.
 
     Risers are taken to stand where they lengthen no track, and legs are
-    left out. caps holds the MIM views that go over the rows.
+    left out. caps holds the MIM views that go over the rows. short maps
+    each net to keep short to its leg ranges, and every um of its wire
+    costs wire_cost um2.
     """
     figures = [row_figures(row, {} if memo is None else memo)
                for row in rows]
@@ -272,25 +296,30 @@ def estimate(rows, substrate, caps, memo=None):
         width = max(width, across - 2 * edge)
         tallest = max(cap.box.height for cap in caps)
         height = max(height, first_top + CAP_CLEARANCE + tallest - edge)
-    return (width + 2 * edge) * (height + 2 * edge) / 1e6
+    area = (width + 2 * edge) * (height + 2 * edge) / 1e6
+    for net, anchors in (short or {}).items():
+        area += wire_cost * wire_length(reaches, net, anchors) / 1000
+    return area
 
 
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
 
-def arrange(rows, substrate, caps, steps=STEPS, seed=SEEDS[0]):
+def arrange(rows, substrate, caps, steps=STEPS, seed=SEEDS[0], short=None,
+            wire_cost=0.0):
     """Order, orient and share the items among rows to shrink the cell.
 
     Each item may move to any row listed in its rows field. The search
     is simulated annealing from a fixed seed, so that every run of one
-    netlist gives one layout. Returns the best rows and their estimate.
+    netlist gives one layout. short and wire_cost weigh the nets to
+    keep short, as in estimate. Returns the best rows and their estimate.
     """
     chooser = random.Random(seed)
     current = [list(row) for row in rows]
     movable = [item for row in current for item in row]
     memo = {}
-    cost = estimate(current, substrate, caps, memo)
+    cost = estimate(current, substrate, caps, memo, short, wire_cost)
     best, best_cost = [list(row) for row in current], cost
     best_turns = [item.orientation for item in movable]
 
@@ -302,7 +331,8 @@ def arrange(rows, substrate, caps, steps=STEPS, seed=SEEDS[0]):
         if not all(current):
             undo()
             continue
-        trial = estimate(current, substrate, caps, memo)
+        trial = estimate(current, substrate, caps, memo, short,
+                         wire_cost)
         if trial <= cost or chooser.random() < math.exp((cost - trial)
                                                          / temperature):
             cost = trial

@@ -19,6 +19,10 @@ LEG_MARGIN  = 300     # leg edge inside its plate's edge
 CAPM_SPACE  = 1340    # capm to metal3 that is not its own plate (capm.11)
 RISER_REACH = 100000  # how far beside the rows a riser may stand
 
+# Centre distance from a short net's leg to a leg of another net, kept when
+# the plate has room, because two via stacks side by side couple strongly
+SHORT_LEG_CLEARANCE = 3000
+
 
 @dataclass(frozen=True)
 class Recipe:
@@ -35,7 +39,8 @@ class Recipe:
     nMOS body and of the cell's p-tap ring. probes are inner nets that get
     plain labels. A transistor taller than turn (um) may be placed on its
     side. The search runs steps long from each of seeds, and the smallest
-    cell is kept.
+    cell is kept. Every um of wire on the nets in short costs the search
+    wire_cost um2 of area.
     """
 
     rows:      tuple
@@ -45,6 +50,8 @@ class Recipe:
     turn:      float = None
     steps:     int   = arrange.STEPS
     seeds:     tuple = arrange.SEEDS
+    short:     tuple = ()
+    wire_cost: float = 0.0
 
 
 # ------------------------------------------------------------------------------
@@ -246,13 +253,15 @@ def hang_caps(caps, channels, content):
         x = cap.box.x1 + CAP_GAP
 
 
-def plan_legs(caps, channels, low):
+def plan_legs(caps, channels, low, short=()):
     """A free column in the cap's channel for each plate's leg.
 
     Legs stay right of low, the left end of the rows. A cap beyond the
     right end of the rows takes its channel's tracks out to its legs.
+    Legs of the nets in short keep SHORT_LEG_CLEARANCE from the legs of
+    other nets where the plate leaves room.
     """
-    legs = []
+    legs, placed = [], []
     for cap in caps:
         channel = channels[cap.channel]
         for net, pin in cap.pins():
@@ -260,13 +269,21 @@ def plan_legs(caps, channels, low):
             right = pin.rect.x1 - LEG_MARGIN - route.LEG // 2
             xs = channel.columns.get(net)
             target = (min(xs) + max(xs)) // 2 if xs else (left + right) // 2
-            x = route.free_x(channel.blocked("leg"), left, right, target)
+            blocked = channel.blocked("leg")
+            apart = [(x - SHORT_LEG_CLEARANCE, x + SHORT_LEG_CLEARANCE)
+                     for index, other, x in placed
+                     if index == channel.index and other != net
+                     and (net in short or other in short)]
+            x = route.free_x(blocked + apart, left, right, target)
+            if x is None:
+                x = route.free_x(blocked, left, right, target)
             if x is None:
                 raise LayoutError(f"channel {channel.index}: no free "
                                   f"column for a leg of {cap.name} "
                                   f"between x = {left} and {right} nm")
             channel.add_column(net, x, "leg")
             legs.append((cap, pin.terminal, x))
+            placed.append((channel.index, net, x))
     return legs
 
 
@@ -375,8 +392,15 @@ class Plan:
         box = self.outer.grown(IMPLANT)
         return box.width * box.height / 1e6
 
+    def wire_um(self, nets):
+        """Estimated wire of the nets in um, from the planned columns."""
+        reaches = [{net: (min(xs), max(xs))
+                    for net, xs in self.channels[index].columns.items()}
+                   for index in sorted(self.channels)]
+        return sum(arrange.wire_length(reaches, net) for net in nets) / 1000
 
-def plan(rows, caps, substrate):
+
+def plan(rows, caps, substrate, short=()):
     """Stubs, legs, risers and tracks of rows in their arranged order."""
     for index, row in enumerate(rows):
         for item in row:
@@ -401,7 +425,7 @@ def plan(rows, caps, substrate):
     hang_caps(caps, channels, content)
 
     # Legs, risers and the final tracks
-    legs = plan_legs(caps, channels, 0)
+    legs = plan_legs(caps, channels, 0, short)
     risers = plan_risers(channels, substrate, 0, width)
     open_substrate(channels, substrate, 0, width)
     for channel in channels.values():
@@ -412,8 +436,23 @@ def plan(rows, caps, substrate):
     return Plan(rows, caps, channels, legs, risers)
 
 
+def leg_ranges(caps, nets):
+    """x ranges open to the legs of each net, with the caps hung from 0."""
+    found = {net: [] for net in nets}
+    x = -(RING_MARGIN + RING_WIDTH)
+    for cap in caps:
+        shift = x - cap.view.box.x0
+        for pin in cap.view.pins:
+            net = cap.device.nets[pin.terminal]
+            if net in found:
+                found[net].append((pin.rect.x0 + shift + LEG_MARGIN,
+                                   pin.rect.x1 + shift - LEG_MARGIN))
+        x = cap.view.box.x1 + shift + CAP_GAP
+    return found
+
+
 def best_plan(rows, caps, recipe):
-    """The smallest plan over the recipe's search seeds.
+    """The cheapest plan over the recipe's search seeds.
 
     Every search starts from the rows as given, so that the result does
     not depend on the order in which the seeds are tried.
@@ -421,20 +460,23 @@ def best_plan(rows, caps, recipe):
     start = [list(row) for row in rows]
     items = [item for row in rows for item in row]
     views = [cap.view for cap in caps]
+    short = leg_ranges(caps, recipe.short)
 
     best, refusal = None, None
     for seed in recipe.seeds:
         for item in items:
             item.orientation = "0"
-        arranged, _ = arrange.arrange(start, recipe.substrate, views,
-                                      recipe.steps, seed)
+        arranged, cost = arrange.arrange(start, recipe.substrate, views,
+                                         recipe.steps, seed, short,
+                                         recipe.wire_cost)
         try:
-            found = plan(arranged, caps, recipe.substrate)
+            found = plan(arranged, caps, recipe.substrate, recipe.short)
         except LayoutError as error:
             refusal = error
             continue
-        if best is None or found.area_um2 < best[0]:
-            best = (found.area_um2, arranged,
+        score = found.area_um2 + recipe.wire_cost * found.wire_um(recipe.short)
+        if best is None or score < best[0]:
+            best = (score, arranged,
                     [item.orientation for item in items])
 
     if best is None:
@@ -442,7 +484,7 @@ def best_plan(rows, caps, recipe):
     _, arranged, orientations = best
     for item, orientation in zip(items, orientations):
         item.orientation = orientation
-    return plan(arranged, caps, recipe.substrate)
+    return plan(arranged, caps, recipe.substrate, recipe.short)
 
 
 # ------------------------------------------------------------------------------
