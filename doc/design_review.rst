@@ -426,9 +426,9 @@ ff_hot in that order.
      - DC sweep of the extracted cell, with and without KLU
 
 The figures of the second drawing are listed below, from
-``signoff run signoff/pulse_ring.toml`` on a clean clone (extracted cell, with
-the schematic run by the same testbench). The limits in the last column are
-the project's rows.
+``signoff run signoff/pulse_ring.toml`` on the final layout (extracted cell,
+with the schematic run by the same testbench). The limits in the last column
+are the project's rows.
 
 .. list-table::
    :header-rows: 1
@@ -440,57 +440,61 @@ the project's rows.
      - ff_hot
      - Row
    * - td, extracted (us)
-     - 32.27
-     - 37.05
-     - 28.63
+     - 29.52
+     - 34.19
+     - 25.93
      -
    * - tw / td, extracted
-     - 1.612
-     - 1.586
-     - 1.575
+     - 1.692
+     - 1.646
+     - 1.667
      - 1.3 to 1.7, met
    * - tready / td, extracted
-     - 2.692
-     - 2.741
-     - 2.871
+     - 2.516
+     - 2.581
+     - 2.564
      - 2.2 to 3.5, met
    * - td ratio, extracted over schematic
-     - 1.060
-     - 1.064
-     - 1.067
+     - 0.970
+     - 0.982
+     - 0.966
      - 0.9 to 1.1, met
    * - tw ratio
-     - 1.127
-     - 1.136
-     - 1.130
-     - 0.9 to 1.1, not met
+     - 1.082
+     - 1.088
+     - 1.083
+     - 0.9 to 1.1, met
    * - tready ratio
-     - 1.096
-     - 1.066
-     - 1.133
-     - 0.9 to 1.1, not met at ff_hot
+     - 0.938
+     - 0.926
+     - 0.917
+     - 0.9 to 1.1, met
    * - gain region (mV)
      - 205.9
      - 142.5
      - 278.6
      -
    * - supply of one neuron firing once per 6 td (nA)
-     - 106.3
-     - 72.5
-     - 157.5
+     - 109.6
+     - 74.5
+     - 162.8
      -
    * - area (um2)
-     - 1,976
+     - 2,100
      -
      -
      - at most 2,500, met
 
-The extracted spike is longer than the schematic's at every corner. The
-membrane carries about 60 fF of wiring, 7 fF of it to PULSE, which adds to
-Cfb, and 5 fF to the NB rail of the reset source. A schematic run with the
-membrane's extracted couplings and 20 fF on each node of the chain added
-gave 3.1 us of the 5.8 us found at tt, so part of the difference is not yet
-explained.
+The margins are thin. The spike width at tt is 1.692 td against the 1.7 td
+ceiling, and the readiness ratio at ff_hot is 0.917 against 0.9. The first
+layout of this drawing (1,976 um2, 67 fF of wiring on MEM) gave a spike 1.13
+times the schematic's at every corner. Most of that came from the 7 fF
+between MEM and PULSE, which adds to Cfb: removing the capacitors on PULSE
+from the extracted netlist shortened the spike at tt from 51.95 us to
+48.60 us. A wire-length cost on the membrane and spike-path nets in the
+placement search brought MEM to 44 fF, but the coupling to PULSE stays near
+6.5 fF. The extracted stage delay is now 2 % to 3 % shorter than the
+schematic's, which is not explained yet.
 
 -------------------------------------
 4  Review of the neuron change
