@@ -668,10 +668,10 @@ findings and their state are listed below.
      - The extracted readiness ratio was 1.13 at tt and 1.20 at ff_hot,
        because of 55 fF of wiring on MEM, 5 fF of it to PULSE.
      - critical
-     - measured again after the synapse change (section 3). With the synapse
-       held off during the spike the recovery time is
-       (Cfb VDD - ISYN tw) / ILEAK, which no longer depends on the membrane
-       wiring to first order
+     - met with thin margin: a wire-length cost in the placement search
+       took MEM from 67 fF to 44 fF of wiring, and the three ratios now lie
+       between 0.917 and 1.088 (section 3). The coupling to PULSE stays near
+       6.5 fF
    * - W5
      - The 8 to 1 pair reaches half its current about 80 mV below VB, so at
        5 td the membrane still sits 73 mV below VB, and the ring's stage
