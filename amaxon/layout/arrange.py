@@ -40,6 +40,13 @@ RISE_LENGTH = 6000
 # Placed devices
 # ------------------------------------------------------------------------------
 
+def copy_name(device, copy):
+    """Cell instance name of one drawn copy of a netlist device."""
+    if device.count == 1:
+        return device.name
+    return f"{device.name}_{copy}"
+
+
 @dataclass(eq=False)
 class Placed:
     """One drawn copy of a netlist device.
@@ -64,9 +71,7 @@ class Placed:
 
     @property
     def name(self):
-        if self.device.count == 1:
-            return self.device.name
-        return f"{self.device.name}_{self.copy}"
+        return copy_name(self.device, self.copy)
 
     @property
     def kind(self):

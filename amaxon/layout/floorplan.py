@@ -205,9 +205,7 @@ class Cap:
 
     @property
     def name(self):
-        if self.device.count == 1:
-            return self.device.name
-        return f"{self.device.name}_{self.copy}"
+        return arrange.copy_name(self.device, self.copy)
 
     @property
     def box(self):
