@@ -196,12 +196,14 @@ def firing_point(netlist, name):
     return rising_crossing(vmem, pulse, VDD / 2)
 
 
-def timing(netlist, tag):
+def timing(netlist, tag, fire=None):
     """td, tw, tready, recovery ramp and supply current at B.
 
+    fire is the firing point when a sweep of netlist has found it already.
     Returns None when a spike that the search needs is missing.
     """
-    fire = firing_point(netlist, f"fire_{tag}")
+    if fire is None:
+        fire = firing_point(netlist, f"fire_{tag}")
     vb = fire - THRESHOLD_DV
     figures = {"fire_v": fire, "bias_b_v": vb}
 
@@ -276,8 +278,8 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
 
     # Regions of the extracted cell
-    vin, spike, pulse = sweep(NETLIST, "coarse", 0.0, 2.0, COARSE_STEP)
-    coarse = find_regions(vin, spike)
+    vin_coarse, spike, pulse = sweep(NETLIST, "coarse", 0.0, 2.0, COARSE_STEP)
+    coarse = find_regions(vin_coarse, spike)
     low, high = coarse.gain
     vin, spike, _ = sweep(NETLIST, "fine", low - FINE_MARGIN, high + FINE_MARGIN, FINE_STEP)
     regions = find_regions(vin, spike)
@@ -303,7 +305,7 @@ def main():
     print(f"ac_check_ratio = {regions.gain_at(point) / ac:.4f}")
 
     # Timing, extracted and schematic
-    extracted = timing(NETLIST, "extracted")
+    extracted = timing(NETLIST, "extracted", rising_crossing(vin_coarse, pulse, VDD / 2))
     if extracted is None:
         print("no spike on the extracted cell", file=sys.stderr)
         return
