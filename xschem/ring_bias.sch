@@ -1,0 +1,366 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Reference: stacked diode on IBIAS, cascoded PB branch} -20 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MBC W=0.42 L=4 nf=1 mult=20 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=NB}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MB W=0.42 L=4 nf=1 mult=20 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MBDL W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MBDR W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MPBN W=0.42 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=PBN}
+C {lab_pin.sym} 820 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 0 0 0 {name=l19 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MPBC W=0.42 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1020 30 0 0 {name=l22 sig_type=std_logic lab=PBN}
+C {lab_pin.sym} 980 0 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MPB W=0.42 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 30 0 0 {name=l26 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1180 0 0 0 {name=l27 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=MPBDL W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 30 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 0 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MPBDR W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 30 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 0 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {Chain replica, as the neuron just before firing} -20 80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=RM1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l37 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 20 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 200 0 0 {name=l39 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 20 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 200 0 0 {name=RLIM1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 230 0 0 {name=l42 sig_type=std_logic lab=RY1}
+C {lab_pin.sym} 180 200 0 0 {name=l43 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 220 200 0 0 {name=l44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 200 0 0 {name=RD1 W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l45 sig_type=std_logic lab=RY1}
+C {lab_pin.sym} 420 230 0 0 {name=l46 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 380 200 0 0 {name=l47 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 420 200 0 0 {name=l48 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 200 0 0 {name=RM2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 230 0 0 {name=l50 sig_type=std_logic lab=RSPK}
+C {lab_pin.sym} 580 200 0 0 {name=l51 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 620 200 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=RN2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l53 sig_type=std_logic lab=RSPK}
+C {lab_pin.sym} 820 230 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 200 0 0 {name=l55 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 820 200 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 200 0 0 {name=RD2A W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=l57 sig_type=std_logic lab=RSPK}
+C {lab_pin.sym} 1020 230 0 0 {name=l58 sig_type=std_logic lab=RZ0}
+C {lab_pin.sym} 980 200 0 0 {name=l59 sig_type=std_logic lab=RSPK}
+C {lab_pin.sym} 1020 200 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=RD2B W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l61 sig_type=std_logic lab=RZ0}
+C {lab_pin.sym} 1220 230 0 0 {name=l62 sig_type=std_logic lab=RZ1}
+C {lab_pin.sym} 1180 200 0 0 {name=l63 sig_type=std_logic lab=RZ0}
+C {lab_pin.sym} 1220 200 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 200 0 0 {name=RLIM2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 0 {name=l65 sig_type=std_logic lab=RZ1}
+C {lab_pin.sym} 1420 230 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 200 0 0 {name=l67 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1420 200 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {Spike buffer threshold, stacks of three} -20 280 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=TPL1 W=0.42 L=0.5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 430 0 0 {name=l70 sig_type=std_logic lab=TP1}
+C {lab_pin.sym} -20 400 0 0 {name=l71 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 400 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 400 0 0 {name=TPL2 W=0.42 L=0.5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 370 0 0 {name=l73 sig_type=std_logic lab=TP1}
+C {lab_pin.sym} 220 430 0 0 {name=l74 sig_type=std_logic lab=TP2}
+C {lab_pin.sym} 180 400 0 0 {name=l75 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 220 400 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 400 0 0 {name=TPL3 W=0.42 L=0.5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l77 sig_type=std_logic lab=TP2}
+C {lab_pin.sym} 420 430 0 0 {name=l78 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 380 400 0 0 {name=l79 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 420 400 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=TPI1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l81 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 620 430 0 0 {name=l82 sig_type=std_logic lab=TQ1}
+C {lab_pin.sym} 580 400 0 0 {name=l83 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 620 400 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 400 0 0 {name=TPI2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 0 {name=l85 sig_type=std_logic lab=TQ1}
+C {lab_pin.sym} 820 430 0 0 {name=l86 sig_type=std_logic lab=TQ2}
+C {lab_pin.sym} 780 400 0 0 {name=l87 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 820 400 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=TPI3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 0 {name=l89 sig_type=std_logic lab=TQ2}
+C {lab_pin.sym} 1020 430 0 0 {name=l90 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 980 400 0 0 {name=l91 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 1020 400 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=TNI3 W=0.42 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 0 {name=l93 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 1220 430 0 0 {name=l94 sig_type=std_logic lab=TM2}
+C {lab_pin.sym} 1180 400 0 0 {name=l95 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 1220 400 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 400 0 0 {name=TNI2 W=0.42 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 0 {name=l97 sig_type=std_logic lab=TM2}
+C {lab_pin.sym} 1420 430 0 0 {name=l98 sig_type=std_logic lab=TM1}
+C {lab_pin.sym} 1380 400 0 0 {name=l99 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 1420 400 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 400 0 0 {name=TNI1 W=0.42 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 0 {name=l101 sig_type=std_logic lab=TM1}
+C {lab_pin.sym} 1620 430 0 0 {name=l102 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 1580 400 0 0 {name=l103 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 1620 400 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 400 0 0 {name=TNL3 W=0.42 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 0 {name=l105 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 1820 430 0 0 {name=l106 sig_type=std_logic lab=TN2}
+C {lab_pin.sym} 1780 400 0 0 {name=l107 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1820 400 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 560 0 0 {name=TNL2 W=0.42 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 530 0 0 {name=l109 sig_type=std_logic lab=TN2}
+C {lab_pin.sym} 20 590 0 0 {name=l110 sig_type=std_logic lab=TN1}
+C {lab_pin.sym} -20 560 0 0 {name=l111 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 20 560 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 560 0 0 {name=TNL1 W=0.42 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 530 0 0 {name=l113 sig_type=std_logic lab=TN1}
+C {lab_pin.sym} 220 590 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 560 0 0 {name=l115 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 560 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {Loop amplifier, output on VREP} -20 640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 760 0 0 {name=AI1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 730 0 0 {name=l117 sig_type=std_logic lab=AD1}
+C {lab_pin.sym} 20 790 0 0 {name=l118 sig_type=std_logic lab=AT}
+C {lab_pin.sym} -20 760 0 0 {name=l119 sig_type=std_logic lab=RSPK}
+C {lab_pin.sym} 20 760 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 760 0 0 {name=AI2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 730 0 0 {name=l121 sig_type=std_logic lab=AD2}
+C {lab_pin.sym} 220 790 0 0 {name=l122 sig_type=std_logic lab=AT}
+C {lab_pin.sym} 180 760 0 0 {name=l123 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 220 760 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 760 0 0 {name=AT W=0.42 L=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 730 0 0 {name=l125 sig_type=std_logic lab=AT}
+C {lab_pin.sym} 420 790 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 760 0 0 {name=l127 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 420 760 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 760 0 0 {name=AL1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 730 0 0 {name=l129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 790 0 0 {name=l130 sig_type=std_logic lab=AD1}
+C {lab_pin.sym} 580 760 0 0 {name=l131 sig_type=std_logic lab=AD1}
+C {lab_pin.sym} 620 760 0 0 {name=l132 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 760 0 0 {name=AL2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 730 0 0 {name=l133 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 790 0 0 {name=l134 sig_type=std_logic lab=AD2}
+C {lab_pin.sym} 780 760 0 0 {name=l135 sig_type=std_logic lab=AD2}
+C {lab_pin.sym} 820 760 0 0 {name=l136 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 760 0 0 {name=AC1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 730 0 0 {name=l137 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 790 0 0 {name=l138 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 980 760 0 0 {name=l139 sig_type=std_logic lab=AD1}
+C {lab_pin.sym} 1020 760 0 0 {name=l140 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 760 0 0 {name=AND W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 730 0 0 {name=l141 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1220 790 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 760 0 0 {name=l143 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1220 760 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 760 0 0 {name=ANO W=0.42 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 730 0 0 {name=l145 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 1420 790 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 760 0 0 {name=l147 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1420 760 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 760 0 0 {name=AO W=0.42 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 730 0 0 {name=l149 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 790 0 0 {name=l150 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 1580 760 0 0 {name=l151 sig_type=std_logic lab=AD2}
+C {lab_pin.sym} 1620 760 0 0 {name=l152 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 760 0 0 {name=CR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 730 0 0 {name=l153 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 1800 790 0 0 {name=l154 sig_type=std_logic lab=VSS}
+T {Reference current, VREP over RT} -20 840 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 960 0 0 {name=VI1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 0 {name=l155 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 20 990 0 0 {name=l156 sig_type=std_logic lab=VT}
+C {lab_pin.sym} -20 960 0 0 {name=l157 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 20 960 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 960 0 0 {name=VI2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 930 0 0 {name=l159 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 220 990 0 0 {name=l160 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 180 960 0 0 {name=l161 sig_type=std_logic lab=RT}
+C {lab_pin.sym} 220 960 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 960 0 0 {name=VT W=0.42 L=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 930 0 0 {name=l163 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 420 990 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 960 0 0 {name=l165 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 420 960 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 960 0 0 {name=VL1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 930 0 0 {name=l167 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 990 0 0 {name=l168 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 580 960 0 0 {name=l169 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 620 960 0 0 {name=l170 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 960 0 0 {name=VL2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 930 0 0 {name=l171 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 990 0 0 {name=l172 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 780 960 0 0 {name=l173 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 820 960 0 0 {name=l174 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 960 0 0 {name=CV model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 930 0 0 {name=l175 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1000 990 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 960 0 0 {name=MT W=0.42 L=1 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 0 {name=l177 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1220 990 0 0 {name=l178 sig_type=std_logic lab=RT}
+C {lab_pin.sym} 1180 960 0 0 {name=l179 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1220 960 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 960 0 0 {name=PT W=0.42 L=4 nf=1 mult=10 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 930 0 0 {name=l181 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 990 0 0 {name=l182 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1380 960 0 0 {name=l183 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1420 960 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 960 0 0 {name=RTA L=1917 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 930 0 0 {name=l185 sig_type=std_logic lab=RT}
+C {lab_pin.sym} 1600 990 0 0 {name=l186 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1580 960 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 960 0 0 {name=RTB L=1476 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 930 0 0 {name=l188 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1800 990 0 0 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 960 0 0 {name=l190 sig_type=std_logic lab=VSS}
+T {Tail current} -20 1040 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1160 0 0 {name=PTT W=0.42 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1130 0 0 {name=l191 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1190 0 0 {name=l192 sig_type=std_logic lab=NT}
+C {lab_pin.sym} -20 1160 0 0 {name=l193 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 20 1160 0 0 {name=l194 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1160 0 0 {name=NT W=0.42 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1130 0 0 {name=l195 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 220 1190 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1160 0 0 {name=l197 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 220 1160 0 0 {name=l198 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1160 0 0 {name=TT W=0.42 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1130 0 0 {name=l199 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 420 1190 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1160 0 0 {name=l201 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 420 1160 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {Native pair, degenerated, ABBA} -20 1240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1360 0 0 {name=P1A W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 0 {name=l203 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 20 1390 0 0 {name=l204 sig_type=std_logic lab=S1}
+C {lab_pin.sym} -20 1360 0 0 {name=l205 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 20 1360 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 1360 0 0 {name=P2A W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 220 1330 0 0 {name=l207 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1390 0 0 {name=l208 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 180 1360 0 0 {name=l209 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 220 1360 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 1360 0 0 {name=P2B W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 1330 0 0 {name=l211 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1390 0 0 {name=l212 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 380 1360 0 0 {name=l213 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 420 1360 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 1360 0 0 {name=P1B W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 620 1330 0 0 {name=l215 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 620 1390 0 0 {name=l216 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 580 1360 0 0 {name=l217 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 620 1360 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1360 0 0 {name=RS1 L=543 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1330 0 0 {name=l219 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 800 1390 0 0 {name=l220 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 780 1360 0 0 {name=l221 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1360 0 0 {name=RS2 L=543 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1330 0 0 {name=l222 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1000 1390 0 0 {name=l223 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 980 1360 0 0 {name=l224 sig_type=std_logic lab=VSS}
+T {Folded steering current and shift resistor} -20 1440 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1560 0 0 {name=PF W=0.42 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l225 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1590 0 0 {name=l226 sig_type=std_logic lab=PF}
+C {lab_pin.sym} -20 1560 0 0 {name=l227 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 20 1560 0 0 {name=l228 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1560 0 0 {name=PFO W=0.42 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=l229 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1590 0 0 {name=l230 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 180 1560 0 0 {name=l231 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 220 1560 0 0 {name=l232 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1560 0 0 {name=NF W=0.42 L=4 nf=1 mult=7 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 0 {name=l233 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 420 1590 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1560 0 0 {name=l235 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 420 1560 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1560 0 0 {name=NS W=0.42 L=4 nf=1 mult=7 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 0 {name=l237 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 620 1590 0 0 {name=l238 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 1560 0 0 {name=l239 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 620 1560 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1560 0 0 {name=RSH L=2714 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1530 0 0 {name=l241 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 800 1590 0 0 {name=l242 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 780 1560 0 0 {name=l243 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1560 0 0 {name=CB model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
+C {lab_pin.sym} 1000 1530 0 0 {name=l244 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1000 1590 0 0 {name=l245 sig_type=std_logic lab=VSS}
+T {Seed rail} -20 1640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1760 0 0 {name=PD W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=l246 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1790 0 0 {name=l247 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} -20 1760 0 0 {name=l248 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 20 1760 0 0 {name=l249 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1760 0 0 {name=NS1 W=0.42 L=4 nf=1 mult=6 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1730 0 0 {name=l250 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 220 1790 0 0 {name=l251 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1760 0 0 {name=l252 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 220 1760 0 0 {name=l253 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1760 0 0 {name=R1 L=4207 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1730 0 0 {name=l254 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 400 1790 0 0 {name=l255 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 380 1760 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1760 0 0 {name=CB1 model=cap_mim_m3_1 W=28 L=28 MF=5 spiceprefix=X}
+C {lab_pin.sym} 600 1730 0 0 {name=l257 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 600 1790 0 0 {name=l258 sig_type=std_logic lab=VSS}
+T {Divider and integrator} -20 1840 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1960 0 0 {name=RA L=2035 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1930 0 0 {name=l259 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 0 1990 0 0 {name=l260 sig_type=std_logic lab=SD}
+C {lab_pin.sym} -20 1960 0 0 {name=l261 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1960 0 0 {name=RB L=2035 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1930 0 0 {name=l262 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 200 1990 0 0 {name=l263 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1960 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1960 0 0 {name=R2 L=5428 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1930 0 0 {name=l265 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 400 1990 0 0 {name=l266 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 380 1960 0 0 {name=l267 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1960 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
+C {lab_pin.sym} 600 1930 0 0 {name=l268 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 600 1990 0 0 {name=l269 sig_type=std_logic lab=VSS}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=IBIAS}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=SENSE}
+C {opin.sym} -300 80 0 0 {name=p3 lab=VB}
+C {opin.sym} -300 120 0 0 {name=p4 lab=VB1}
+C {opin.sym} -300 160 0 0 {name=p5 lab=NB}
+C {opin.sym} -300 200 0 0 {name=p6 lab=PB}
+C {opin.sym} -300 240 0 0 {name=p7 lab=VINT}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 320 0 0 {name=p9 lab=VSS}
