@@ -13,6 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from amaxon.measure import MeasureError                                  # noqa: E402
+from amaxon.measure.bias import (least_headroom, settled_window,        # noqa: E402
+                                 value_at_fall)
 from amaxon.measure.transfer import (bisection_steps, find_regions,     # noqa: E402
                                      ramp_slope, ratio, read_sweep,
                                      rising_crossing, self_firing_point,
@@ -38,6 +40,22 @@ READY_LIMIT  = 6.0         # td, upper end of the readiness search
 RAMP_SETTLE  = 3e-6        # s, after the spike end
 RAMP_DEPTH   = 0.12        # V, below VB where the ramp window closes
 SCHEMATIC    = Path("build/xschem/neuron.spice").resolve()
+
+IBIAS        = 100e-9      # A, into the bias network's IBIAS pin
+SENSE_STEP   = 5e-3        # V, DC sweep of SENSE
+TRAIN_COUNT  = 30          # periods of the SENSE pulse train
+TRAIN_STEP   = 0.5e-6
+WINDOW_COUNT = 3           # periods in each settling window
+SETTLE_LIMIT = 1e-3        # V, move of the mean VINT between two windows
+
+# Devices of the folded steering path and the nodes across each
+FOLDED = {
+    "P1A": ("pf", "s1"),   "P1B": ("pf", "s1"),
+    "P2A": ("vdd", "s2"),  "P2B": ("vdd", "s2"),
+    "TT":  ("tail", "0"),  "PF":  ("vdd", "pf"),
+    "PFO": ("vdd", "nf"),  "NF":  ("nf", "0"),
+    "NS":  ("vb", "0"),    "NS1": ("vb1", "0"),
+}
 
 WORK    = Path(os.environ.get("SIGNOFF_DIR", "build/transfer"))
 HEADER  = os.environ.get("SIGNOFF_HEADER")
@@ -251,6 +269,177 @@ def timing(netlist, tag, fire=None):
     return figures
 
 
+# ------------------------------------------------------------------------------
+# Bias network
+# ------------------------------------------------------------------------------
+
+PORTS = ("vdd", "0", "vb", "vb1")
+
+
+def node(name):
+    return name if name in PORTS else f"xbias.{name}"
+
+
+def bias_preamble(netlist):
+    return f"""* bias testbench
+.include {HEADER}
+.include {netlist}
+vdd   vdd 0 {VDD}
+ibias vdd ibias {IBIAS}
+xbias ibias sense vb vb1 nb pb vint vdd 0 ring_bias
+"""
+
+
+def bias_sweep(netlist):
+    """DC sweep of SENSE: columns of every node that the figures need."""
+    nodes = ["vb", "vb1", "vint", "xbias.vrep"] + \
+        sorted({node(name) for pair in FOLDED.values() for name in pair} - {"0"})
+    vectors = " ".join(f"v({name})" for name in nodes)
+    simulate("bias_sweep", bias_preamble(netlist) + f"""vsense sense 0 0
+.control
+dc vsense 0 {VDD} {SENSE_STEP}
+wrdata bias_sweep.txt {vectors} i(vdd)
+.endc
+.end
+""")
+    data = np.loadtxt(WORK / "bias_sweep.txt", ndmin=2)
+    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(nodes)}
+    columns["sense"] = data[:, 0]
+    columns["supply"] = -data[:, 2 * len(nodes) + 1]
+    return columns
+
+
+def bias_fire(netlist):
+    """Neuron firing point with its NB and PB from the bias network."""
+    simulate("bias_fire", bias_preamble(netlist) + f"""vsense sense 0 0
+vin in 0 0
+vkick kick 0 0
+xdut in kick out sense_dut vb nb pb vdd 0 neuron
+vmem xdut.mem 0 0
+.control
+dc vmem 0 2 {COARSE_STEP}
+wrdata bias_fire.txt v(xdut.pulse)
+.endc
+.end
+""")
+    vmem, pulse = read_sweep(WORK / "bias_fire.txt")
+    return rising_crossing(vmem, pulse, VDD / 2)
+
+
+def bias_gain(netlist, vmem):
+    """.ac magnitude from the membrane to the spike node at vmem."""
+    simulate("bias_gain", bias_preamble(netlist) + f"""vsense sense 0 0
+vin in 0 0
+vkick kick 0 0
+vrest rest 0 {vmem}
+xdut in kick out sense_dut rest nb pb vdd 0 neuron
+vmem xdut.mem 0 dc {vmem} ac 1
+.control
+ac lin 1 1 1
+let gain = mag(v(xdut.spk))
+print gain
+.endc
+.end
+""")
+    text = (WORK / "bias_gain.out").read_text()
+    match = re.search(r"^gain\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise BenchError("no .ac gain in the bias output")
+    return float(match.group(1))
+
+
+def bias_train(netlist, width, period):
+    """Settled (mean, peak to peak) of VB, VB1 and VINT under the SENSE train."""
+    stop = TRAIN_COUNT * period
+    simulate("bias_train", bias_preamble(netlist) + f"""vsense sense 0 pulse(0 {VDD} 0 10n 10n {width} {period})
+.control
+tran {TRAIN_STEP} {stop}
+wrdata bias_train.txt v(vb) v(vb1) v(vint)
+.endc
+.end
+""")
+    data = np.loadtxt(WORK / "bias_train.txt", ndmin=2)
+    time = data[:, 0]
+    return {name: settled_window(time, data[:, column], period, WINDOW_COUNT,
+                                 SETTLE_LIMIT)
+            for name, column in (("vb", 1), ("vb1", 3), ("vint", 5))}
+
+
+def headroom(sweep, index):
+    voltages = {}
+    for device, (high, low) in FOLDED.items():
+        top = VDD if high == "vdd" else sweep[node(high)][index]
+        bottom = 0.0 if low == "0" else sweep[node(low)][index]
+        voltages[device] = top - bottom
+    return least_headroom(voltages)
+
+
+def bias_figures(netlist, neuron, self_firing):
+    """Rest levels A and B, seed offsets, tracking, ripple and the gains."""
+    fire = bias_fire(netlist)
+    sweep = bias_sweep(netlist)
+    vrep = sweep["xbias.vrep"]
+    vb, vb1, vint = sweep["vb"], sweep["vb1"], sweep["vint"]
+
+    # A: SENSE low
+    vb_a, vb1_a = vb[0], vb1[0]
+    print(f"fire_bias_v = {fire:.4f}")
+    print(f"vrep_a_v = {vrep[0]:.4f}")
+    print(f"replica_offset_mv = {(vrep[0] - fire) * 1e3:.2f}")
+    print(f"replica_error_mv = {abs(vrep[0] - fire) * 1e3:.2f}")
+    print(f"vb_a_v = {vb_a:.4f}")
+    print(f"da_mv = {(vb1_a - vb_a) * 1e3:.2f}")
+    print(f"bias_supply_a_na = {sweep['supply'][0] * 1e9:.1f}")
+    print(f"gain_a = {bias_gain(netlist, vb_a):.4g}")
+
+    # Full steering, against one packet's reach
+    vb_floor = vb[-1]
+    print(f"vb_floor_v = {vb_floor:.4f}")
+    print(f"floor_depth_mv = {(fire - vb_floor) * 1e3:.1f}")
+    reach = THRESHOLD_DV * neuron["tw"] / neuron["td"]
+    print(f"packet_reach_mv = {reach * 1e3:.1f}")
+
+    # B: SENSE driven at the single-pulse duty and rate
+    period = 6 * neuron["td"]
+    try:
+        train = bias_train(netlist, neuron["tw"], period)
+    except MeasureError as error:
+        print(f"bias at B not found: {error}", file=sys.stderr)
+        return
+    vb_b, ripple = train["vb"]
+    vb1_b, _ = train["vb1"]
+    vint_b, vint_ripple = train["vint"]
+    print(f"vint_b_v = {vint_b:.4f}")
+    print(f"vint_ripple_mv = {vint_ripple * 1e3:.1f}")
+    print(f"vb_b_v = {vb_b:.4f}")
+    print(f"depth_b_mv = {(fire - vb_b) * 1e3:.1f}")
+    print(f"vb_drop_mv = {(vb_a - vb_b) * 1e3:.1f}")
+    print(f"vb_ripple_mv = {ripple * 1e3:.2f}")
+    print(f"db_mv = {(vb1_b - vb_b) * 1e3:.2f}")
+    print(f"gain_b = {bias_gain(netlist, vb_b):.4g}")
+
+    # Seed release level and folded-path headroom
+    try:
+        print(f"vseed_v = {value_at_fall(vint, vb1, self_firing, vb):.4f}")
+    except MeasureError as error:
+        print(f"seed release level not found: {error}", file=sys.stderr)
+    nearest = int(np.argmin(np.abs(vint - vint_b)))
+    least = min(headroom(sweep, nearest), headroom(sweep, len(vint) - 1),
+                key=lambda item: item[1])
+    print(f"folded_headroom_v = {least[1]:.4f}")
+    print(f"least headroom of the folded path on {least[0]}", file=sys.stderr)
+
+    # One packet at the lowest rest level
+    time, out, _, _ = transient(NETLIST, "floor", vb_floor, neuron["tw"],
+                                START + 8 * neuron["td"])
+    spike = one_spike(time, out)
+    if spike is None:
+        print("one packet does not fire the neuron at the lowest VB",
+              file=sys.stderr)
+        return
+    print(f"floor_delay_td = {(spike[0] - START) / neuron['td']:.3f}")
+
+
 def report(figures, suffix=""):
     td = figures["td"]
     print(f"fire{suffix}_v = {figures['fire_v']:.4f}")
@@ -292,8 +481,10 @@ def main():
     print(f"gain_region_high_v = {high:.4f}")
     print(f"gain_peak = {regions.peak_slope:.2f}")
     print(f"self_firing_bound = {bound:.3f}")
+    self_firing = None
     try:
-        print(f"self_firing_v = {self_firing_point(regions, bound):.4f}")
+        self_firing = self_firing_point(regions, bound)
+        print(f"self_firing_v = {self_firing:.4f}")
     except MeasureError as error:
         print(f"self-firing point not found: {error}", file=sys.stderr)
 
@@ -310,6 +501,15 @@ def main():
         print("no spike on the extracted cell", file=sys.stderr)
         return
     report(extracted)
+
+    # Rest levels from the extracted bias network
+    if re.search(r"^\.subckt\s+ring_bias\b", Path(NETLIST).read_text(),
+                 re.IGNORECASE | re.MULTILINE):
+        bias_figures(NETLIST, extracted, self_firing)
+    else:
+        print(f"{NETLIST} holds no ring_bias: no figures at A and B",
+              file=sys.stderr)
+
     schematic = timing(SCHEMATIC, "schematic")
     if schematic is None:
         print("no spike on the schematic", file=sys.stderr)
