@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 CELLS   := neuron ring_bias pulse_ring
-LAYOUTS := neuron
+LAYOUTS := neuron ring_bias
 CONFIG  := signoff/pulse_ring.toml
 
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from amaxon import AmaxonError, kit, magic
 from amaxon.cells import recipe as recipe_of
-from amaxon.layout import LayoutError, devices, floorplan
+from amaxon.layout import LayoutError, devices, floorplan, mim, resistors
 from amaxon.netlist import read_netlist
 
 DRC_STYLE = "drc(full)"
@@ -63,29 +63,68 @@ def build(cell, netlist=None, root=".", recipe=None):
     kit.kit_path()
 
     # Device cells
-    cells = [(f"{cell}_{device.name}", device, True)
-             for device in subckt.devices.values()]
+    drawn = [device for device in subckt.devices.values()
+             if device.model.kind != "resistor"]
+    cells = [(f"{cell}_{device.name}", device, True) for device in drawn]
     cells += [(f"{cell}_{device.name}_bare", device, False)
-              for device in subckt.devices.values()
-              if device.model.kind == "pmos"]
-    magic.run(devices.generation_script(cells), runs / "devices", mag_folder,
-              outputs=[mag_folder / f"{name}.mag" for name, _, _ in cells])
+              for device in drawn if device.model.kind == "pmos"]
+    serpentines = floorplan.serpentines(recipe, subckt)
+    segments = {serpentine.name: f"{cell}_{serpentine.name}_segment"
+                for serpentine in serpentines}
+    script = [devices.generation_script(cells)]
+    script += [devices.generator_call(segments[serpentine.name],
+                                      resistors.GENERATOR,
+                                      resistors.segment_overrides(
+                                          serpentine.segment))
+               for serpentine in serpentines]
+    names = [name for name, _, _ in cells] + list(segments.values())
+    magic.run("\n".join(script), runs / "devices", mag_folder,
+              outputs=[mag_folder / f"{name}.mag" for name in names])
     views, bare = {}, {}
     for name, device, tapped in cells:
         view = devices.read_view(mag_folder / f"{name}.mag",
                                  device.model.kind, tapped)
         (views if tapped else bare)[device.name] = view
+    for serpentine in serpentines:
+        resistors.check_segment(mag_folder / f"{segments[serpentine.name]}"
+                                ".mag", serpentine)
+
+    # Resistor array and MIM grid
+    blocks, array, grid = [], None, None
+    if serpentines:
+        nets = {serpentine.name: subckt.device(serpentine.name).nets
+                for serpentine in serpentines}
+        array = resistors.draw_array(f"{cell}_resistors", serpentines, nets,
+                                     segments)
+        blocks.append(array.canvas)
+    if recipe.grid:
+        units = {name: device for name, device in subckt.devices.items()
+                 if device.model.kind == "mim"}
+        grid = mim.draw_grid(f"{cell}_mims", recipe.grid,
+                             {name: views[name] for name in units},
+                             {name: (device.nets["C0"], device.nets["C1"])
+                              for name, device in units.items()})
+        blocks.append(grid.canvas)
 
     # Top cell
-    drawing = floorplan.draw_cell(cell, subckt, recipe, views, bare)
+    drawing = floorplan.draw_cell(cell, subckt, recipe, views, bare, array,
+                                  grid)
     gds.parent.mkdir(parents=True, exist_ok=True)
-    report = runs / "top" / "drc.txt"
-    script = "\n".join([drawing.canvas.tcl(),
-                        f"save {cell}",
-                        f"gds write {{{gds}}}",
-                        DRC_SCRIPT.format(style=DRC_STYLE, path=f"{{{report}}}")])
+    report = runs / "drc" / "drc.txt"
+    saved = [line for block in blocks
+             for line in (block.tcl(), f"save {block.name}")]
+    script = "\n".join(saved + [drawing.canvas.tcl(),
+                                f"save {cell}",
+                                f"gds write {{{gds}}}"])
     magic.run(script, runs / "top", mag_folder,
-              outputs=[mag_folder / f"{cell}.mag", gds, report])
+              outputs=[mag_folder / f"{cell}.mag", gds])
+
+    # Magic 8.3 can crash in a full DRC of a large cell drawn in the same
+    # session, so the check reads the saved cell in a fresh one.
+    script = "\n".join([f"load {cell}",
+                        DRC_SCRIPT.format(style=DRC_STYLE,
+                                          path=f"{{{report}}}")])
+    magic.run(script, runs / "drc", mag_folder, outputs=[report])
 
     errors = read_drc(report)
     if errors:

@@ -50,6 +50,9 @@ MODELS = {
         Model("sky130_fd_pr__res_xhigh_po",   "resistor", ("R0", "R1", "SUB"),
               length=(0.5, math.inf),
               widths=(0.35, 0.69, 1.41, 2.85, 5.73)),
+        Model("sky130_fd_pr__res_xhigh_po_0p35", "resistor",
+              ("R0", "R1", "SUB"),
+              length=(0.5, math.inf), widths=(0.35,)),
         Model("sky130_fd_pr__cap_mim_m3_1",   "mim",      ("C0", "C1"),
               length=(2.0, 30.0), width=(2.0, 30.0)),
     )

@@ -186,6 +186,9 @@ def parse_device(words, number):
                            f"{model.name} has {len(model.terminals)} "
                            "terminals")
 
+    # A resistor model of one fixed width takes no W
+    if "w" not in parameters and len(model.widths) == 1:
+        parameters["w"] = str(model.widths[0])
     for key in ("l", "w"):
         if key not in parameters:
             raise NetlistError(f"line {number}: {instance} has no "

@@ -17,13 +17,14 @@ MIM    = kit.MODELS["sky130_fd_pr__cap_mim_m3_1"]
 # Models and bins
 # ------------------------------------------------------------------------------
 
-def test_exactly_five_models():
+def test_exactly_six_models():
     assert sorted(kit.MODELS) == [
         "sky130_fd_pr__cap_mim_m3_1",
         "sky130_fd_pr__nfet_03v3_nvt",
         "sky130_fd_pr__nfet_g5v0d10v5",
         "sky130_fd_pr__pfet_g5v0d10v5",
         "sky130_fd_pr__res_xhigh_po",
+        "sky130_fd_pr__res_xhigh_po_0p35",
     ]
 
 

@@ -138,6 +138,8 @@ def gap(left, right):
     merge, and two of one height and orientation share a ring side.
     """
     kinds = (left.kind, right.kind)
+    if "resistor" in kinds:
+        return RING_MARGIN
     if kinds == ("nmos", "nmos"):
         return 0
     if kinds == ("pmos", "pmos"):
@@ -148,9 +150,13 @@ def gap(left, right):
 
 
 # Least height between the boxes of two devices in adjacent rows
-RISE_GAPS = {frozenset(("pmos",)):         WELL_GAP,
-             frozenset(("nmos", "pmos")): KIND_GAP,
-             frozenset(("nmos",)):         0}
+# The resistor array carries its own margin in its box
+RISE_GAPS = {frozenset(("pmos",)):             WELL_GAP,
+             frozenset(("nmos", "pmos")):     KIND_GAP,
+             frozenset(("nmos",)):             0,
+             frozenset(("resistor",)):         0,
+             frozenset(("resistor", "nmos")): 0,
+             frozenset(("resistor", "pmos")): 0}
 
 
 def rise_gap(lower, upper):
@@ -312,17 +318,23 @@ def estimate(rows, substrate, caps, memo=None, short=None, wire_cost=0.0):
 # ------------------------------------------------------------------------------
 
 def arrange(rows, substrate, caps, steps=STEPS, seed=SEEDS[0], short=None,
-            wire_cost=0.0):
+            wire_cost=0.0, fixed=()):
     """Order, orient and share the items among rows to shrink the cell.
 
     Each item may move to any row listed in its rows field. The search
     is simulated annealing from a fixed seed, so that every run of one
     netlist gives one layout. short and wire_cost weigh the nets to
-    keep short, as in estimate. Returns the best rows and their estimate.
+    keep short, as in estimate. Items in fixed keep their row, place
+    and orientation. Returns the best rows and their estimate.
     """
     chooser = random.Random(seed)
     current = [list(row) for row in rows]
-    movable = [item for row in current for item in row]
+    kept = {id(item) for item in fixed}
+    movable = [item for row in current for item in row
+               if id(item) not in kept]
+    if not movable:
+        return current, estimate(current, substrate, caps, None, short,
+                                 wire_cost)
     memo = {}
     cost = estimate(current, substrate, caps, memo, short, wire_cost)
     best, best_cost = [list(row) for row in current], cost

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from amaxon.layout.geometry import microns
 
 # Contacts go on after the plain layers, so that no later paint replaces them
-CONTACTS = ("psubdiffcont", "viali", "via1", "via2", "via3")
+CONTACTS = ("psubdiffcont", "viali", "via1", "via2", "via3", "via4")
 
 
 @dataclass(frozen=True)

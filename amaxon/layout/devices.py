@@ -82,12 +82,16 @@ def generation_script(cells):
     """
     lines = [TCL_PROCEDURE]
     for name, device, *tapped in cells:
-        pairs = " ".join(f"{key} {tcl_value(value)}"
-                         for key, value in overrides(device,
-                                                     *tapped).items())
-        lines.append(f"amaxon_device {name} "
-                     f"{device.model.name} {{{pairs}}}")
+        lines.append(generator_call(name, device.model.name,
+                                    overrides(device, *tapped)))
     return "\n".join(lines)
+
+
+def generator_call(name, generator, settings):
+    """Tcl that draws one cell with a generator of the kit."""
+    pairs = " ".join(f"{key} {tcl_value(value)}"
+                     for key, value in settings.items())
+    return f"amaxon_device {name} {generator} {{{pairs}}}"
 
 
 # ------------------------------------------------------------------------------
@@ -145,6 +149,28 @@ class Pin:
     layer:    str
     rect:     Rect
     via:      tuple
+
+
+@dataclass(frozen=True)
+class BlockModel:
+    name: str
+    kind: str
+
+
+@dataclass(frozen=True)
+class Block:
+    """Several netlist devices drawn as one cell and placed as one.
+
+    nets maps each pin terminal of the block's view to its net, as a
+    device's nets do.
+    """
+
+    name:    str
+    model:   BlockModel
+    nets:    dict
+    members: tuple = ()
+    count:   int   = 1
+    fingers: int   = 1
 
 
 # Spacing of the vias on the strips of a turned transistor

@@ -8,12 +8,16 @@ from amaxon.layout import LayoutError, arrange, route
 from amaxon.layout.arrange import (CAP_CLEARANCE, CAP_GAP, CHANNEL_GAP,
                                    RING_MARGIN, Placed, pack_row, rise_gap)
 from amaxon.layout.canvas import Canvas
-from amaxon.layout.devices import Pin
+from amaxon.layout.devices import Block, BlockModel, Pin
+from amaxon.layout.mim import DUMMY
+from amaxon.layout.resistors import Serpentine, split
+from amaxon.layout.rows import check_fixed
 from amaxon.layout.geometry import Rect, bounding, distance
 from amaxon.layout.ring import IMPLANT, WIDTH as RING_WIDTH, draw_ring
 
-KINDS       = ("nmos", "pmos", "mim")
+KINDS       = ("nmos", "pmos", "mim", "resistor")
 TRANSISTORS = ("nmos", "pmos")
+RESISTORS   = "resistor"    # row entry of the resistor array
 
 LEG_MARGIN  = 300     # leg edge inside its plate's edge
 CAPM_SPACE  = 1340    # capm to metal3 that is not its own plate (capm.11)
@@ -41,6 +45,12 @@ class Recipe:
     side. The search runs steps long from each of seeds, and the smallest
     cell is kept. Every um of wire on the nets in short costs the search
     wire_cost um2 of area.
+
+    A resistor entry in rows places the array of every resistor, each a
+    serpentine of segments no longer than segment (um), in the order of
+    resistors and then of the netlist. grid holds rows of MIM slots, from
+    the bottom up, for one block of MIMs over the cell (mim.draw_grid).
+    The rows in fixed keep the order in which they name their devices.
     """
 
     rows:      tuple
@@ -52,6 +62,10 @@ class Recipe:
     seeds:     tuple = arrange.SEEDS
     short:     tuple = ()
     wire_cost: float = 0.0
+    resistors: tuple = ()
+    segment:   float = 100.0
+    grid:      tuple = ()
+    fixed:     tuple = ()
 
 
 # ------------------------------------------------------------------------------
@@ -64,8 +78,10 @@ def expand_rows(recipe, subckt):
     Devices that a kind entry brings in go to its rows in netlist order,
     in runs of about equal count.
     """
+    grid = [entry for row in recipe.grid for entry in row
+            if entry not in (None, DUMMY)]
     entries = [entry for row in recipe.rows for entry in row] \
-        + list(recipe.caps)
+        + list(recipe.caps) + list(recipe.resistors) + grid
     named = {entry for entry in entries if entry not in KINDS}
     for name in sorted(named):
         subckt.device(name)
@@ -78,11 +94,26 @@ def expand_rows(recipe, subckt):
             raise LayoutError(f"{device.name} is placed twice")
         used.add(device.name)
 
+    # Resistor array and MIM grid
+    for device in resistor_devices(recipe, subckt):
+        take(device)
+    for name in sorted(set(grid)):
+        device = subckt.device(name)
+        if device.model.kind != "mim":
+            raise LayoutError(f"{name} in the grid is not a MIM")
+        if grid.count(name) != device.count:
+            raise LayoutError(f"{name}: {grid.count(name)} grid slots for "
+                              f"m = {device.count}")
+        take(device)
+
     # Named devices and kinds
     for index, row in enumerate(recipe.rows):
         for entry in row:
             if entry == "mim":
                 raise LayoutError("MIMs go over the rows, in caps")
+            if entry == RESISTORS:
+                rows[index].append(RESISTORS)
+                continue
             if entry in KINDS:
                 if index not in pools.setdefault(entry, []):
                     pools[entry].append(index)
@@ -90,6 +121,8 @@ def expand_rows(recipe, subckt):
             device = subckt.device(entry)
             if device.model.kind == "mim":
                 raise LayoutError(f"{entry} is a MIM, which goes in caps")
+            if device.model.kind == "resistor" and device.name in used:
+                raise LayoutError(f"{entry} is in the resistor array")
             take(device)
             rows[index].append(device)
 
@@ -122,8 +155,44 @@ def expand_rows(recipe, subckt):
     return rows, caps
 
 
+def resistor_devices(recipe, subckt):
+    """The resistors of the array, when a row holds it, in array order."""
+    if not any(RESISTORS in row for row in recipe.rows):
+        if recipe.resistors:
+            raise LayoutError("resistors are listed, but no row holds "
+                              "the resistor array")
+        return []
+    listed = [subckt.device(name) for name in recipe.resistors]
+    for device in listed:
+        if device.model.kind != "resistor":
+            raise LayoutError(f"{device.name} in resistors is not a "
+                              "resistor")
+    listed += [device for device in subckt.devices.values()
+               if device.model.kind == "resistor" and device not in listed]
+    if not listed:
+        raise LayoutError(f"{subckt.name} has no resistor for the array")
+    return listed
+
+
+def serpentines(recipe, subckt):
+    """Serpentine of each resistor of the array, in array order.
+
+    A resistor of m > 1 would need parallel serpentines, which the array
+    does not draw.
+    """
+    found = []
+    for device in resistor_devices(recipe, subckt):
+        if device.count != 1:
+            raise LayoutError(f"{device.name}: m = {device.count} resistors "
+                              "are not drawn")
+        found.append(Serpentine.of(device.name, device.length,
+                                   split(device.length, recipe.segment)))
+    return found
+
+
 def check_rows(rows, substrate):
-    for device in (device for row in rows for device in row):
+    for device in (device for row in rows for device in row
+                   if device != RESISTORS):
         if device.model.kind not in TRANSISTORS:
             raise LayoutError(f"{device.name}: no row place for a "
                               f"{device.model.kind}")
@@ -146,8 +215,11 @@ def variants(device, view, turn):
     return found
 
 
-def items_of(rows, views, recipe, bare):
-    """Placed copies of the devices, each allowed in its kind's rows."""
+def items_of(rows, views, recipe, bare, array=None):
+    """Placed copies of the devices, each allowed in its kind's rows.
+
+    array is the drawn resistor array for the row that holds it.
+    """
     allowed = {}
     for index, row in enumerate(recipe.rows):
         for entry in row:
@@ -157,6 +229,15 @@ def items_of(rows, views, recipe, bare):
     for index, row in enumerate(rows):
         items = []
         for device in row:
+            if device == RESISTORS:
+                if array is None:
+                    raise LayoutError("a row holds the resistor array, but "
+                                      "none is drawn")
+                block = Block(array.name, BlockModel(array.name, "resistor"),
+                              array.nets)
+                items.append(Placed(block, 0, {"0": array.view}, row=index,
+                                    rows=(index,)))
+                continue
             choices = allowed.get(device.name) or allowed[device.model.kind]
             shapes = variants(device, views[device.name], recipe.turn)
             plain = None
@@ -449,7 +530,7 @@ def leg_ranges(caps, nets):
     return found
 
 
-def best_plan(rows, caps, recipe):
+def best_plan(rows, caps, recipe, fixed=()):
     """The cheapest plan over the recipe's search seeds.
 
     Every search starts from the rows as given, so that the result does
@@ -466,7 +547,7 @@ def best_plan(rows, caps, recipe):
             item.orientation = "0"
         arranged, cost = arrange.arrange(start, recipe.substrate, views,
                                          recipe.steps, seed, short,
-                                         recipe.wire_cost)
+                                         recipe.wire_cost, fixed)
         try:
             found = plan(arranged, caps, recipe.substrate, recipe.short)
         except LayoutError as error:
@@ -501,10 +582,13 @@ class Drawing:
         return self.box.width * self.box.height / 1e6
 
 
-def draw_cell(name, subckt, recipe, views, bare=None):
+def draw_cell(name, subckt, recipe, views, bare=None, array=None,
+              grid=None):
     """The top cell of subckt, laid out by recipe with the device views.
 
     bare holds the views of pMOS drawn without metal on their taps.
+    array is the drawn resistor array (resistors.draw_array) and grid
+    the drawn MIM grid (mim.draw_grid) when the recipe has them.
     """
     if recipe.substrate not in subckt.nets():
         raise LayoutError(f"substrate net {recipe.substrate} is not in "
@@ -517,13 +601,20 @@ def draw_cell(name, subckt, recipe, views, bare=None):
     # Arrangement
     caps = [Cap(device, views[device.name], copy) for device in cap_devices
             for copy in range(device.count)]
-    rows = items_of(devices, views, recipe, bare or {})
+    if recipe.grid:
+        if grid is None:
+            raise LayoutError("the recipe has a MIM grid, but none is drawn")
+        caps.insert(0, Cap(grid.block, grid.view))
+    for index in recipe.fixed:
+        check_fixed(subckt, recipe.rows[index])
+    rows = items_of(devices, views, recipe, bare or {}, array)
+    fixed = [item for index in recipe.fixed for item in rows[index]]
     kept = {old: new for new, old in enumerate(index for index, row
                                                in enumerate(rows) if row)}
     rows = [row for row in rows if row]
     for item in (item for row in rows for item in row):
         item.rows = tuple(kept[index] for index in item.rows if index in kept)
-    chosen = best_plan(rows, caps, recipe)
+    chosen = best_plan(rows, caps, recipe, fixed)
     placed, channels = chosen.placed, chosen.channels
     legs, risers = chosen.legs, chosen.risers
     canvas = Canvas(name)

@@ -4,6 +4,7 @@
 
 from typing import NamedTuple
 
+from amaxon.layout import LayoutError
 from amaxon.layout.geometry import Rect
 
 # Ring cross-section, nm
@@ -39,12 +40,15 @@ def contact_strip(side, inner):
                 x - CONTACT // 2 + CONTACT, inner.y1 - CORNER_MARGIN)
 
 
-def draw_ring(canvas, inner):
+def draw_ring(canvas, inner, width=WIDTH):
     """Tap, contacts, local interconnect and metal1 all round inner.
 
     Returns the sides, each of which is also the ring's metal1 there.
     """
-    ring = sides(inner, WIDTH)
+    if width < CONTACT + 2 * 130:
+        raise LayoutError(f"a ring {width} nm wide cannot enclose its "
+                          "contacts")
+    ring = sides(inner, width)
     for side in ring:
         canvas.paint("psubdiff", side)
         canvas.paint("locali", side)

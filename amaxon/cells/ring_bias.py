@@ -1,0 +1,28 @@
+# ==============================================================================
+# ring_bias.py    Layout recipe of the ring's bias network
+# ==============================================================================
+
+from amaxon.layout.floorplan import Recipe
+from amaxon.layout.rows import mirror, pair_common_centroid
+
+# The resistor array lies along the top, under the MIM grid, whose bottom
+# row holds one unit of every MIM for its leg.
+RECIPE = Recipe(
+    rows      = (("nmos", "pmos"),) * 6 + (
+                 mirror("MBDL", ("MB",), "MBDR"),
+                 mirror("MPBDL", ("MPB",), "MPBDR"),
+                 pair_common_centroid(("P1A", "P1B"), ("P2A", "P2B")),
+                 ("resistor",)),
+    fixed     = (6, 7, 8),
+    caps      = (),
+    substrate = "VSS",
+    resistors = ("RS1", "RS2", "RTA", "RTB", "RSH", "R1", "RA", "RB", "R2"),
+    segment   = 115.0,
+    grid      = (("C2", "CR", "CB", "CV", "CB1"),
+                 ("C2", "C2", "CB", "CB", "CB1"),
+                 ("C2", "C2", "CB", "CB", "CB1"),
+                 ("C2", "C2", "CB", "CB", "CB1"),
+                 ("C2", None, "CB", None, "CB1")),
+    steps     = 2000,
+    seeds     = (1, 2),
+)
