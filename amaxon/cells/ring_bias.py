@@ -5,15 +5,18 @@
 from amaxon.layout.floorplan import Recipe
 from amaxon.layout.rows import mirror, pair_common_centroid
 
+MIRROR_N = mirror("MBDL", ("MB",), "MBDR")
+MIRROR_P = mirror("MPBDL", ("MPB",), "MPBDR")
+PAIR     = pair_common_centroid(("P1A", "P1B"), ("P2A", "P2B"))
+
 # The resistor array lies along the top, under the MIM grid, whose bottom
 # row holds one unit of every MIM for its leg.
 RECIPE = Recipe(
-    rows      = (("nmos", "pmos"),) * 6 + (
-                 mirror("MBDL", ("MB",), "MBDR"),
-                 mirror("MPBDL", ("MPB",), "MPBDR"),
-                 pair_common_centroid(("P1A", "P1B"), ("P2A", "P2B")),
+    rows      = (("nmos", "pmos"),) * 4 + (
+                 MIRROR_N + PAIR + ("nmos",),
+                 MIRROR_P + ("nmos", "pmos"),
                  ("resistor",)),
-    fixed     = (6, 7, 8),
+    fixed     = (MIRROR_N, MIRROR_P, PAIR),
     caps      = (),
     substrate = "VSS",
     resistors = ("RS1", "RS2", "RTA", "RTB", "RSH", "R1", "RA", "RB", "R2"),
@@ -23,6 +26,6 @@ RECIPE = Recipe(
                  ("C2", "C2", "CB", "CB", "CB1"),
                  ("C2", "C2", "CB", "CB", "CB1"),
                  ("C2", None, "CB", None, "CB1")),
-    steps     = 2000,
-    seeds     = (1, 2),
+    steps     = 3000,
+    seeds     = (1, 2, 3),
 )

@@ -342,7 +342,7 @@ def arrange(rows, substrate, caps, steps=STEPS, seed=SEEDS[0], short=None,
 
     for step in range(steps):
         temperature = HOT * (COLD / HOT) ** (step / max(steps - 1, 1))
-        undo = propose(current, movable, chooser)
+        undo = propose(current, movable, chooser, kept)
         if undo is None:
             continue
         if not all(current):
@@ -368,8 +368,11 @@ def arrange(rows, substrate, caps, steps=STEPS, seed=SEEDS[0], short=None,
     return best, best_cost
 
 
-def propose(rows, movable, chooser):
-    """Make one random change to rows; returns a function that undoes it."""
+def propose(rows, movable, chooser, kept=frozenset()):
+    """Make one random change to rows; returns a function that undoes it.
+
+    kept holds the ids of fixed items, which no move splits apart.
+    """
     item = chooser.choice(movable)
     here = next(index for index, row in enumerate(rows) if item in row)
     position = rows[here].index(item)
@@ -404,6 +407,10 @@ def propose(rows, movable, chooser):
     there = chooser.choice(item.rows)
     rows[here].pop(position)
     target = chooser.randint(0, len(rows[there]))
+    ends = [index for index, other in enumerate(rows[there])
+            if id(other) in kept]
+    if ends and ends[0] < target <= ends[-1]:
+        target = chooser.choice((ends[0], ends[-1] + 1))
     rows[there].insert(target, item)
 
     def undo():

@@ -50,7 +50,9 @@ class Recipe:
     serpentine of segments no longer than segment (um), in the order of
     resistors and then of the netlist. grid holds rows of MIM slots, from
     the bottom up, for one block of MIMs over the cell (mim.draw_grid).
-    The rows in fixed keep the order in which they name their devices.
+    Each name sequence in fixed (rows.mirror, rows.pair_common_centroid)
+    stands in one row as given, and the search keeps it whole and in
+    order, while other devices of that row go on either side.
     """
 
     rows:      tuple
@@ -188,6 +190,17 @@ def serpentines(recipe, subckt):
         found.append(Serpentine.of(device.name, device.length,
                                    split(device.length, recipe.segment)))
     return found
+
+
+def check_sequence(rows, names):
+    """Refuse a fixed sequence that is not whole in one row."""
+    names = tuple(names)
+    for row in rows:
+        row = tuple(row)
+        for start in range(len(row) - len(names) + 1):
+            if row[start:start + len(names)] == names:
+                return
+    raise LayoutError(f"no row holds {' '.join(names)} in that order")
 
 
 def check_rows(rows, substrate):
@@ -605,10 +618,13 @@ def draw_cell(name, subckt, recipe, views, bare=None, array=None,
         if grid is None:
             raise LayoutError("the recipe has a MIM grid, but none is drawn")
         caps.insert(0, Cap(grid.block, grid.view))
-    for index in recipe.fixed:
-        check_fixed(subckt, recipe.rows[index])
+    for names in recipe.fixed:
+        check_fixed(subckt, names)
+        check_sequence(recipe.rows, names)
     rows = items_of(devices, views, recipe, bare or {}, array)
-    fixed = [item for index in recipe.fixed for item in rows[index]]
+    named = {name for names in recipe.fixed for name in names}
+    fixed = [item for row in rows for item in row
+             if item.device.name in named]
     kept = {old: new for new, old in enumerate(index for index, row
                                                in enumerate(rows) if row)}
     rows = [row for row in rows if row]
