@@ -138,6 +138,8 @@ def gap(left, right):
     merge, and two of one height and orientation share a ring side.
     """
     kinds = (left.kind, right.kind)
+    if "resistor" in kinds:
+        return RING_MARGIN
     if kinds == ("nmos", "nmos"):
         return 0
     if kinds == ("pmos", "pmos"):
@@ -148,9 +150,13 @@ def gap(left, right):
 
 
 # Least height between the boxes of two devices in adjacent rows
-RISE_GAPS = {frozenset(("pmos",)):         WELL_GAP,
-             frozenset(("nmos", "pmos")): KIND_GAP,
-             frozenset(("nmos",)):         0}
+# The resistor array carries its own margin in its box
+RISE_GAPS = {frozenset(("pmos",)):             WELL_GAP,
+             frozenset(("nmos", "pmos")):     KIND_GAP,
+             frozenset(("nmos",)):             0,
+             frozenset(("resistor",)):         0,
+             frozenset(("resistor", "nmos")): 0,
+             frozenset(("resistor", "pmos")): 0}
 
 
 def rise_gap(lower, upper):
@@ -312,17 +318,23 @@ def estimate(rows, substrate, caps, memo=None, short=None, wire_cost=0.0):
 # ------------------------------------------------------------------------------
 
 def arrange(rows, substrate, caps, steps=STEPS, seed=SEEDS[0], short=None,
-            wire_cost=0.0):
+            wire_cost=0.0, fixed=()):
     """Order, orient and share the items among rows to shrink the cell.
 
     Each item may move to any row listed in its rows field. The search
     is simulated annealing from a fixed seed, so that every run of one
     netlist gives one layout. short and wire_cost weigh the nets to
-    keep short, as in estimate. Returns the best rows and their estimate.
+    keep short, as in estimate. Items in fixed keep their row, place
+    and orientation. Returns the best rows and their estimate.
     """
     chooser = random.Random(seed)
     current = [list(row) for row in rows]
-    movable = [item for row in current for item in row]
+    kept = {id(item) for item in fixed}
+    movable = [item for row in current for item in row
+               if id(item) not in kept]
+    if not movable:
+        return current, estimate(current, substrate, caps, None, short,
+                                 wire_cost)
     memo = {}
     cost = estimate(current, substrate, caps, memo, short, wire_cost)
     best, best_cost = [list(row) for row in current], cost
@@ -330,7 +342,7 @@ def arrange(rows, substrate, caps, steps=STEPS, seed=SEEDS[0], short=None,
 
     for step in range(steps):
         temperature = HOT * (COLD / HOT) ** (step / max(steps - 1, 1))
-        undo = propose(current, movable, chooser)
+        undo = propose(current, movable, chooser, kept)
         if undo is None:
             continue
         if not all(current):
@@ -356,8 +368,11 @@ def arrange(rows, substrate, caps, steps=STEPS, seed=SEEDS[0], short=None,
     return best, best_cost
 
 
-def propose(rows, movable, chooser):
-    """Make one random change to rows; returns a function that undoes it."""
+def propose(rows, movable, chooser, kept=frozenset()):
+    """Make one random change to rows; returns a function that undoes it.
+
+    kept holds the ids of fixed items, which no move splits apart.
+    """
     item = chooser.choice(movable)
     here = next(index for index, row in enumerate(rows) if item in row)
     position = rows[here].index(item)
@@ -392,6 +407,10 @@ def propose(rows, movable, chooser):
     there = chooser.choice(item.rows)
     rows[here].pop(position)
     target = chooser.randint(0, len(rows[there]))
+    ends = [index for index, other in enumerate(rows[there])
+            if id(other) in kept]
+    if ends and ends[0] < target <= ends[-1]:
+        target = chooser.choice((ends[0], ends[-1] + 1))
     rows[there].insert(target, item)
 
     def undo():
