@@ -152,7 +152,7 @@ C {lab_pin.sym} 220 530 0 0 {name=l113 sig_type=std_logic lab=TN1}
 C {lab_pin.sym} 220 590 0 0 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 560 0 0 {name=l115 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 560 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {Loop amplifier, output on VREP} -20 640 0 0 0.4 0.4 {}
+T {Loop amplifier, symmetric OTA and follower onto VREP} -20 640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 760 0 0 {name=AI1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 730 0 0 {name=l117 sig_type=std_logic lab=AD1}
 C {lab_pin.sym} 20 790 0 0 {name=l118 sig_type=std_logic lab=AT}
@@ -188,173 +188,213 @@ C {lab_pin.sym} 1220 730 0 0 {name=l141 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1220 790 0 0 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 760 0 0 {name=l143 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1220 760 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 760 0 0 {name=ANO W=0.42 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 730 0 0 {name=l145 sig_type=std_logic lab=VREP}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 760 0 0 {name=ANO W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 730 0 0 {name=l145 sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1420 790 0 0 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 760 0 0 {name=l147 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1420 760 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 760 0 0 {name=AO W=0.42 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 760 0 0 {name=AO W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 730 0 0 {name=l149 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 790 0 0 {name=l150 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 1620 790 0 0 {name=l150 sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1580 760 0 0 {name=l151 sig_type=std_logic lab=AD2}
 C {lab_pin.sym} 1620 760 0 0 {name=l152 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 760 0 0 {name=CR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 730 0 0 {name=l153 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 1800 730 0 0 {name=l153 sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1800 790 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {Reference current, VREP over RT} -20 840 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 960 0 0 {name=VI1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l155 sig_type=std_logic lab=VD}
-C {lab_pin.sym} 20 990 0 0 {name=l156 sig_type=std_logic lab=VT}
-C {lab_pin.sym} -20 960 0 0 {name=l157 sig_type=std_logic lab=VREP}
-C {lab_pin.sym} 20 960 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 960 0 0 {name=VI2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 930 0 0 {name=l159 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 220 990 0 0 {name=l160 sig_type=std_logic lab=VT}
-C {lab_pin.sym} 180 960 0 0 {name=l161 sig_type=std_logic lab=RT}
-C {lab_pin.sym} 220 960 0 0 {name=l162 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 960 0 0 {name=VT W=0.42 L=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 930 0 0 {name=l163 sig_type=std_logic lab=VT}
-C {lab_pin.sym} 420 990 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 960 0 0 {name=l165 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 420 960 0 0 {name=l166 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 960 0 0 {name=VL1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 930 0 0 {name=l167 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 990 0 0 {name=l168 sig_type=std_logic lab=VD}
-C {lab_pin.sym} 580 960 0 0 {name=l169 sig_type=std_logic lab=VD}
-C {lab_pin.sym} 620 960 0 0 {name=l170 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 960 0 0 {name=VL2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 930 0 0 {name=l171 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 990 0 0 {name=l172 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 780 960 0 0 {name=l173 sig_type=std_logic lab=VD}
-C {lab_pin.sym} 820 960 0 0 {name=l174 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 960 0 0 {name=CV model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 930 0 0 {name=l175 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1000 990 0 0 {name=l176 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 960 0 0 {name=MT W=0.42 L=1 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 0 {name=l177 sig_type=std_logic lab=PT}
-C {lab_pin.sym} 1220 990 0 0 {name=l178 sig_type=std_logic lab=RT}
-C {lab_pin.sym} 1180 960 0 0 {name=l179 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1220 960 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 960 0 0 {name=PT W=0.42 L=4 nf=1 mult=10 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 930 0 0 {name=l181 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 990 0 0 {name=l182 sig_type=std_logic lab=PT}
-C {lab_pin.sym} 1380 960 0 0 {name=l183 sig_type=std_logic lab=PT}
-C {lab_pin.sym} 1420 960 0 0 {name=l184 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 960 0 0 {name=RTA L=1917 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 930 0 0 {name=l185 sig_type=std_logic lab=RT}
-C {lab_pin.sym} 1600 990 0 0 {name=l186 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1580 960 0 0 {name=l187 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 960 0 0 {name=RTB L=1476 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 930 0 0 {name=l188 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1800 990 0 0 {name=l189 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 960 0 0 {name=l190 sig_type=std_logic lab=VSS}
-T {Tail current} -20 1040 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1160 0 0 {name=PTT W=0.42 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 0 {name=l191 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1190 0 0 {name=l192 sig_type=std_logic lab=NT}
-C {lab_pin.sym} -20 1160 0 0 {name=l193 sig_type=std_logic lab=PT}
-C {lab_pin.sym} 20 1160 0 0 {name=l194 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1160 0 0 {name=NT W=0.42 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 1130 0 0 {name=l195 sig_type=std_logic lab=NT}
-C {lab_pin.sym} 220 1190 0 0 {name=l196 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 1160 0 0 {name=l197 sig_type=std_logic lab=NT}
-C {lab_pin.sym} 220 1160 0 0 {name=l198 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1160 0 0 {name=TT W=0.42 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 1130 0 0 {name=l199 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 420 1190 0 0 {name=l200 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 1160 0 0 {name=l201 sig_type=std_logic lab=NT}
-C {lab_pin.sym} 420 1160 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {Native pair, degenerated, ABBA} -20 1240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1360 0 0 {name=P1A W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 0 {name=l203 sig_type=std_logic lab=PF}
-C {lab_pin.sym} 20 1390 0 0 {name=l204 sig_type=std_logic lab=S1}
-C {lab_pin.sym} -20 1360 0 0 {name=l205 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 20 1360 0 0 {name=l206 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 1360 0 0 {name=P2A W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 220 1330 0 0 {name=l207 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 1390 0 0 {name=l208 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 180 1360 0 0 {name=l209 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 220 1360 0 0 {name=l210 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 1360 0 0 {name=P2B W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 420 1330 0 0 {name=l211 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 1390 0 0 {name=l212 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 380 1360 0 0 {name=l213 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 420 1360 0 0 {name=l214 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 1360 0 0 {name=P1B W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 620 1330 0 0 {name=l215 sig_type=std_logic lab=PF}
-C {lab_pin.sym} 620 1390 0 0 {name=l216 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 580 1360 0 0 {name=l217 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 620 1360 0 0 {name=l218 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1360 0 0 {name=RS1 L=543 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1330 0 0 {name=l219 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 800 1390 0 0 {name=l220 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 780 1360 0 0 {name=l221 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1360 0 0 {name=RS2 L=543 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 1330 0 0 {name=l222 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1000 1390 0 0 {name=l223 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 980 1360 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {Folded steering current and shift resistor} -20 1440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1560 0 0 {name=PF W=0.42 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l225 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1590 0 0 {name=l226 sig_type=std_logic lab=PF}
-C {lab_pin.sym} -20 1560 0 0 {name=l227 sig_type=std_logic lab=PF}
-C {lab_pin.sym} 20 1560 0 0 {name=l228 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1560 0 0 {name=PFO W=0.42 L=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 1530 0 0 {name=l229 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 1590 0 0 {name=l230 sig_type=std_logic lab=NF}
-C {lab_pin.sym} 180 1560 0 0 {name=l231 sig_type=std_logic lab=PF}
-C {lab_pin.sym} 220 1560 0 0 {name=l232 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1560 0 0 {name=NF W=0.42 L=4 nf=1 mult=7 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 0 {name=l233 sig_type=std_logic lab=NF}
-C {lab_pin.sym} 420 1590 0 0 {name=l234 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 1560 0 0 {name=l235 sig_type=std_logic lab=NF}
-C {lab_pin.sym} 420 1560 0 0 {name=l236 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1560 0 0 {name=NS W=0.42 L=4 nf=1 mult=7 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1530 0 0 {name=l237 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 620 1590 0 0 {name=l238 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 580 1560 0 0 {name=l239 sig_type=std_logic lab=NF}
-C {lab_pin.sym} 620 1560 0 0 {name=l240 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1560 0 0 {name=RSH L=2714 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1530 0 0 {name=l241 sig_type=std_logic lab=VREP}
-C {lab_pin.sym} 800 1590 0 0 {name=l242 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 780 1560 0 0 {name=l243 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1560 0 0 {name=CB model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
-C {lab_pin.sym} 1000 1530 0 0 {name=l244 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 1000 1590 0 0 {name=l245 sig_type=std_logic lab=VSS}
-T {Seed rail} -20 1640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1760 0 0 {name=PD W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 0 {name=l246 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1790 0 0 {name=l247 sig_type=std_logic lab=VB1}
-C {lab_pin.sym} -20 1760 0 0 {name=l248 sig_type=std_logic lab=PT}
-C {lab_pin.sym} 20 1760 0 0 {name=l249 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1760 0 0 {name=NS1 W=0.42 L=4 nf=1 mult=6 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 1730 0 0 {name=l250 sig_type=std_logic lab=VB1}
-C {lab_pin.sym} 220 1790 0 0 {name=l251 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 1760 0 0 {name=l252 sig_type=std_logic lab=NF}
-C {lab_pin.sym} 220 1760 0 0 {name=l253 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1760 0 0 {name=R1 L=4207 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 1730 0 0 {name=l254 sig_type=std_logic lab=VREP}
-C {lab_pin.sym} 400 1790 0 0 {name=l255 sig_type=std_logic lab=VB1}
-C {lab_pin.sym} 380 1760 0 0 {name=l256 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1760 0 0 {name=CB1 model=cap_mim_m3_1 W=28 L=28 MF=5 spiceprefix=X}
-C {lab_pin.sym} 600 1730 0 0 {name=l257 sig_type=std_logic lab=VB1}
-C {lab_pin.sym} 600 1790 0 0 {name=l258 sig_type=std_logic lab=VSS}
-T {Divider and integrator} -20 1840 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1960 0 0 {name=RA L=2035 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1930 0 0 {name=l259 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 0 1990 0 0 {name=l260 sig_type=std_logic lab=SD}
-C {lab_pin.sym} -20 1960 0 0 {name=l261 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1960 0 0 {name=RB L=2035 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 1930 0 0 {name=l262 sig_type=std_logic lab=SD}
-C {lab_pin.sym} 200 1990 0 0 {name=l263 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 1960 0 0 {name=l264 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1960 0 0 {name=R2 L=5428 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 1930 0 0 {name=l265 sig_type=std_logic lab=SD}
-C {lab_pin.sym} 400 1990 0 0 {name=l266 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 380 1960 0 0 {name=l267 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1960 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
-C {lab_pin.sym} 600 1930 0 0 {name=l268 sig_type=std_logic lab=VINT}
-C {lab_pin.sym} 600 1990 0 0 {name=l269 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 920 0 0 {name=AF W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 890 0 0 {name=l155 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 950 0 0 {name=l156 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} -20 920 0 0 {name=l157 sig_type=std_logic lab=AOUT}
+C {lab_pin.sym} 20 920 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 920 0 0 {name=AFB W=0.42 L=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 890 0 0 {name=l159 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 220 950 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 920 0 0 {name=l161 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 920 0 0 {name=l162 sig_type=std_logic lab=VSS}
+T {Reference current, VREP over RT} -20 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1120 0 0 {name=VI1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1090 0 0 {name=l163 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 20 1150 0 0 {name=l164 sig_type=std_logic lab=VT}
+C {lab_pin.sym} -20 1120 0 0 {name=l165 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 20 1120 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1120 0 0 {name=VI2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1090 0 0 {name=l167 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 220 1150 0 0 {name=l168 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 180 1120 0 0 {name=l169 sig_type=std_logic lab=RT}
+C {lab_pin.sym} 220 1120 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1120 0 0 {name=VT W=0.42 L=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1090 0 0 {name=l171 sig_type=std_logic lab=VT}
+C {lab_pin.sym} 420 1150 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1120 0 0 {name=l173 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 420 1120 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1120 0 0 {name=VL1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1090 0 0 {name=l175 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1150 0 0 {name=l176 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 580 1120 0 0 {name=l177 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 620 1120 0 0 {name=l178 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1120 0 0 {name=VL2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1090 0 0 {name=l179 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1150 0 0 {name=l180 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 780 1120 0 0 {name=l181 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 820 1120 0 0 {name=l182 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1120 0 0 {name=CV model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1090 0 0 {name=l183 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1000 1150 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1120 0 0 {name=MT W=0.42 L=1 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1090 0 0 {name=l185 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1220 1150 0 0 {name=l186 sig_type=std_logic lab=RT}
+C {lab_pin.sym} 1180 1120 0 0 {name=l187 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1220 1120 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1120 0 0 {name=PT W=20 L=8 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 1090 0 0 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1150 0 0 {name=l190 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1380 1120 0 0 {name=l191 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1420 1120 0 0 {name=l192 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 1120 0 0 {name=RTA L=2002 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1090 0 0 {name=l193 sig_type=std_logic lab=RT}
+C {lab_pin.sym} 1600 1150 0 0 {name=l194 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1580 1120 0 0 {name=l195 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 1120 0 0 {name=RTB L=1391 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1090 0 0 {name=l196 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1800 1150 0 0 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 1120 0 0 {name=l198 sig_type=std_logic lab=VSS}
+T {Tail current} -20 1200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1320 0 0 {name=PCN W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 0 {name=l199 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 20 1350 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1320 0 0 {name=l201 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 20 1320 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1320 0 0 {name=PCD1 W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1290 0 0 {name=l203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1350 0 0 {name=l204 sig_type=std_logic lab=PCM}
+C {lab_pin.sym} 180 1320 0 0 {name=l205 sig_type=std_logic lab=PCM}
+C {lab_pin.sym} 220 1320 0 0 {name=l206 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1320 0 0 {name=PCD2 W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1290 0 0 {name=l207 sig_type=std_logic lab=PCM}
+C {lab_pin.sym} 420 1350 0 0 {name=l208 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 380 1320 0 0 {name=l209 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 420 1320 0 0 {name=l210 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1320 0 0 {name=PTT W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1290 0 0 {name=l211 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1350 0 0 {name=l212 sig_type=std_logic lab=NTC}
+C {lab_pin.sym} 580 1320 0 0 {name=l213 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 620 1320 0 0 {name=l214 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1320 0 0 {name=PTTC W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1290 0 0 {name=l215 sig_type=std_logic lab=NTC}
+C {lab_pin.sym} 820 1350 0 0 {name=l216 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 780 1320 0 0 {name=l217 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 820 1320 0 0 {name=l218 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1320 0 0 {name=NT W=8 L=8 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 1290 0 0 {name=l219 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 1020 1350 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1320 0 0 {name=l221 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 1020 1320 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1320 0 0 {name=TT W=8 L=8 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1290 0 0 {name=l223 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1220 1350 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1320 0 0 {name=l225 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 1220 1320 0 0 {name=l226 sig_type=std_logic lab=VSS}
+T {Native pair, degenerated, ABBA} -20 1400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1520 0 0 {name=P1A W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 1490 0 0 {name=l227 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 20 1550 0 0 {name=l228 sig_type=std_logic lab=S1}
+C {lab_pin.sym} -20 1520 0 0 {name=l229 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 20 1520 0 0 {name=l230 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 1520 0 0 {name=P2A W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 220 1490 0 0 {name=l231 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1550 0 0 {name=l232 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 180 1520 0 0 {name=l233 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 220 1520 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 1520 0 0 {name=P2B W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 1490 0 0 {name=l235 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1550 0 0 {name=l236 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 380 1520 0 0 {name=l237 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 420 1520 0 0 {name=l238 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 1520 0 0 {name=P1B W=4 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 620 1490 0 0 {name=l239 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 620 1550 0 0 {name=l240 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 580 1520 0 0 {name=l241 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 620 1520 0 0 {name=l242 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1520 0 0 {name=RS1 L=543 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1490 0 0 {name=l243 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 800 1550 0 0 {name=l244 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 780 1520 0 0 {name=l245 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1520 0 0 {name=RS2 L=543 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1490 0 0 {name=l246 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1000 1550 0 0 {name=l247 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 980 1520 0 0 {name=l248 sig_type=std_logic lab=VSS}
+T {Folded steering current and shift resistor} -20 1600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1720 0 0 {name=PF W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1690 0 0 {name=l249 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1750 0 0 {name=l250 sig_type=std_logic lab=PF}
+C {lab_pin.sym} -20 1720 0 0 {name=l251 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 20 1720 0 0 {name=l252 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1720 0 0 {name=PFO W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1690 0 0 {name=l253 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1750 0 0 {name=l254 sig_type=std_logic lab=NFC}
+C {lab_pin.sym} 180 1720 0 0 {name=l255 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 220 1720 0 0 {name=l256 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1720 0 0 {name=PFOC W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1690 0 0 {name=l257 sig_type=std_logic lab=NFC}
+C {lab_pin.sym} 420 1750 0 0 {name=l258 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 380 1720 0 0 {name=l259 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 420 1720 0 0 {name=l260 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1720 0 0 {name=NF W=14 L=8 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1690 0 0 {name=l261 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 620 1750 0 0 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 1720 0 0 {name=l263 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 620 1720 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1720 0 0 {name=NS W=14 L=8 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1690 0 0 {name=l265 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 820 1750 0 0 {name=l266 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 1720 0 0 {name=l267 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 820 1720 0 0 {name=l268 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1720 0 0 {name=RSH L=3175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1690 0 0 {name=l269 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 1000 1750 0 0 {name=l270 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 980 1720 0 0 {name=l271 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1720 0 0 {name=CB model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
+C {lab_pin.sym} 1200 1690 0 0 {name=l272 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1200 1750 0 0 {name=l273 sig_type=std_logic lab=VSS}
+T {Seed rail} -20 1800 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1920 0 0 {name=PD W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 0 {name=l274 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1950 0 0 {name=l275 sig_type=std_logic lab=VB1C}
+C {lab_pin.sym} -20 1920 0 0 {name=l276 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 20 1920 0 0 {name=l277 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1920 0 0 {name=PDC W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1890 0 0 {name=l278 sig_type=std_logic lab=VB1C}
+C {lab_pin.sym} 220 1950 0 0 {name=l279 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 180 1920 0 0 {name=l280 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 220 1920 0 0 {name=l281 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1920 0 0 {name=NSD W=14 L=8 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1890 0 0 {name=l282 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 420 1950 0 0 {name=l283 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1920 0 0 {name=l284 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 420 1920 0 0 {name=l285 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1920 0 0 {name=R1 L=4391 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1890 0 0 {name=l286 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 600 1950 0 0 {name=l287 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 580 1920 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1920 0 0 {name=CB1 model=cap_mim_m3_1 W=28 L=28 MF=5 spiceprefix=X}
+C {lab_pin.sym} 800 1890 0 0 {name=l289 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 800 1950 0 0 {name=l290 sig_type=std_logic lab=VSS}
+T {Divider and integrator} -20 2000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 2120 0 0 {name=RA L=2035 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2090 0 0 {name=l291 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 0 2150 0 0 {name=l292 sig_type=std_logic lab=SD}
+C {lab_pin.sym} -20 2120 0 0 {name=l293 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 2120 0 0 {name=RB L=2035 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2090 0 0 {name=l294 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 200 2150 0 0 {name=l295 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 2120 0 0 {name=l296 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 2120 0 0 {name=R2 L=5428 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2090 0 0 {name=l297 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 400 2150 0 0 {name=l298 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 380 2120 0 0 {name=l299 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2120 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
+C {lab_pin.sym} 600 2090 0 0 {name=l300 sig_type=std_logic lab=VINT}
+C {lab_pin.sym} 600 2150 0 0 {name=l301 sig_type=std_logic lab=VSS}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=IBIAS}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=SENSE}
 C {opin.sym} -300 80 0 0 {name=p3 lab=VB}

@@ -42,7 +42,7 @@ RAMP_DEPTH   = 0.12        # V, below VB where the ramp window closes
 SCHEMATIC    = Path("build/xschem/neuron.spice").resolve()
 
 IBIAS        = 100e-9      # A, into the bias network's IBIAS pin
-SENSE_STEP   = 5e-3        # V, DC sweep of SENSE
+SENSE_STEP   = 25e-3       # V, DC sweep of SENSE
 TRAIN_COUNT  = 30          # periods of the SENSE pulse train
 TRAIN_STEP   = 0.5e-6
 WINDOW_COUNT = 3           # periods in each settling window
@@ -50,11 +50,10 @@ SETTLE_LIMIT = 1e-3        # V, move of the mean VINT between two windows
 
 # Devices of the folded steering path and the nodes across each
 FOLDED = {
-    "P1A": ("pf", "s1"),   "P1B": ("pf", "s1"),
-    "P2A": ("vdd", "s2"),  "P2B": ("vdd", "s2"),
-    "TT":  ("tail", "0"),  "PF":  ("vdd", "pf"),
-    "PFO": ("vdd", "nf"),  "NF":  ("nf", "0"),
-    "NS":  ("vb", "0"),    "NS1": ("vb1", "0"),
+    "P1":   ("pf", "s1"),   "P2":  ("vdd", "s2"),  "TT": ("tail", "0"),
+    "PF":   ("vdd", "pf"),  "PFO": ("vdd", "nfc"),
+    "PFOC": ("nfc", "nf"),  "NF":  ("nf", "0"),
+    "NS":   ("vb", "0"),    "NSD": ("vb1", "0"),
 }
 
 WORK    = Path(os.environ.get("SIGNOFF_DIR", "build/transfer"))
@@ -414,6 +413,8 @@ def bias_figures(netlist, neuron, self_firing):
     print(f"vb_b_v = {vb_b:.4f}")
     print(f"depth_b_mv = {(fire - vb_b) * 1e3:.1f}")
     print(f"vb_drop_mv = {(vb_a - vb_b) * 1e3:.1f}")
+    nearest = int(np.argmin(np.abs(vint - vint_b)))
+    print(f"replica_error_b_mv = {abs(vrep[nearest] - fire) * 1e3:.2f}")
     print(f"vb_ripple_mv = {ripple * 1e3:.2f}")
     print(f"db_mv = {(vb1_b - vb_b) * 1e3:.2f}")
     print(f"gain_b = {bias_gain(netlist, vb_b):.4g}")
@@ -423,7 +424,6 @@ def bias_figures(netlist, neuron, self_firing):
         print(f"vseed_v = {value_at_fall(vint, vb1, self_firing, vb):.4f}")
     except MeasureError as error:
         print(f"seed release level not found: {error}", file=sys.stderr)
-    nearest = int(np.argmin(np.abs(vint - vint_b)))
     least = min(headroom(sweep, nearest), headroom(sweep, len(vint) - 1),
                 key=lambda item: item[1])
     print(f"folded_headroom_v = {least[1]:.4f}")
