@@ -10,9 +10,12 @@ MIRROR_P = mirror("MPBDL", ("MPB",), "MPBDR")
 PAIR     = pair_common_centroid(("P1A", "P1B"), ("P2A", "P2B"))
 
 # The resistor array lies along the top, under the MIM grid, whose bottom
-# row holds one unit of every MIM for its leg.
+# row holds one unit of every MIM for its leg. Segments of 125 um make the
+# array as wide as the mirror row of MB, which with the grid sets the
+# cell's width, and six open rows fill that width. The longer search
+# saves about 1500 um2 over 3000 steps, at some 35 s a build.
 RECIPE = Recipe(
-    rows      = (("nmos", "pmos"),) * 4 + (
+    rows      = (("nmos", "pmos"),) * 6 + (
                  MIRROR_N + PAIR + ("nmos",),
                  MIRROR_P + ("nmos", "pmos"),
                  ("resistor",)),
@@ -20,12 +23,12 @@ RECIPE = Recipe(
     caps      = (),
     substrate = "VSS",
     resistors = ("RS1", "RS2", "RTA", "RTB", "RSH", "R1", "RA", "RB", "R2"),
-    segment   = 115.0,
+    segment   = 125.0,
     grid      = (("C2", "CR", "CB", "CV", "CB1"),
                  ("C2", "C2", "CB", "CB", "CB1"),
                  ("C2", "C2", "CB", "CB", "CB1"),
                  ("C2", "C2", "CB", "CB", "CB1"),
                  ("C2", None, "CB", None, "CB1")),
-    steps     = 3000,
+    steps     = 20000,
     seeds     = (1, 2, 3),
 )
