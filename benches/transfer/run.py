@@ -42,8 +42,13 @@ RAMP_DEPTH   = 0.12        # V, below VB where the ramp window closes
 SCHEMATIC    = Path("build/xschem/neuron.spice").resolve()
 
 IBIAS        = 100e-9      # A, into the bias network's IBIAS pin
-SENSE_STEP   = 25e-3       # V, DC sweep of SENSE
+RAMP_HOLD    = 2e-3        # s, VINT held at each end of its ramp
+RAMP_TIME    = 40e-3       # s, VINT ramp from 0 V to RAMP_TOP and back
+RAMP_TOP     = 1.0         # V, VINT that steers the whole tail
+RAMP_STEP    = 20e-6
+SWEEP_STEP   = 10e-3       # V, VINT grid of the curve
 TRAIN_COUNT  = 30          # periods of the SENSE pulse train
+DIVIDER      = 0.5         # RB / (RA + RB)
 TRAIN_STEP   = 0.5e-6
 WINDOW_COUNT = 3           # periods in each settling window
 SETTLE_LIMIT = 1e-3        # V, move of the mean VINT between two windows
@@ -290,30 +295,67 @@ xbias ibias sense vb vb1 nb pb vint vdd 0 ring_bias
 
 
 def bias_sweep(netlist):
-    """DC sweep of SENSE: columns of every node that the figures need."""
-    nodes = ["vb", "vb1", "vint", "xbias.vrep"] + \
-        sorted({node(name) for pair in FOLDED.values() for name in pair} - {"0"})
+    """VINT-to-VB curve: columns of every node that the figures need.
+
+    VINT is forced and ramped up and back down slowly, and the two branches
+    are averaged, which cancels the lag of the VB and VB1 poles to first
+    order. A DC sweep of the extracted cell jumped to points far outside
+    the rails at tt and ss_cold with the simulator settings of the run.
+    """
+    nodes = ["vb", "vb1", "nb", "pb", "xbias.vrep"]
+    nodes += sorted({node(name) for pair in FOLDED.values() for name in pair}
+                    - {"0", "vdd"} - set(nodes))
     vectors = " ".join(f"v({name})" for name in nodes)
+    hold, ramp = RAMP_HOLD, RAMP_TIME
+    top = hold + ramp
     simulate("bias_sweep", bias_preamble(netlist) + f"""vsense sense 0 0
+vint vint 0 pwl(0 0 {hold} 0 {top} {RAMP_TOP} {top + hold} {RAMP_TOP} {top + hold + ramp} 0)
 .control
-dc vsense 0 {VDD} {SENSE_STEP}
-wrdata bias_sweep.txt {vectors} i(vdd)
+tran {RAMP_STEP} {top + hold + ramp}
+wrdata bias_sweep.txt {vectors} v(vint) i(vdd)
 .endc
 .end
 """)
     data = np.loadtxt(WORK / "bias_sweep.txt", ndmin=2)
-    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(nodes)}
-    columns["sense"] = data[:, 0]
-    columns["supply"] = -data[:, 2 * len(nodes) + 1]
+    time = data[:, 0]
+    waves = {name: data[:, 2 * index + 1] for index, name in enumerate(nodes)}
+    vint = data[:, 2 * len(nodes) + 1]
+    supply = -data[:, 2 * len(nodes) + 3]
+    if not all(np.isfinite(wave).all() for wave in waves.values()) or \
+            min(wave.min() for wave in waves.values()) < -0.3 or \
+            max(wave.max() for wave in waves.values()) > VDD + 0.3:
+        raise BenchError("VINT ramp left the rails")
+
+    # Up and down branches on one VINT grid
+    grid = np.arange(0.0, RAMP_TOP + SWEEP_STEP / 2, SWEEP_STEP)
+    up = (time >= hold) & (time <= top)
+    down = (time >= top + hold) & (time <= top + hold + ramp)
+    columns = {"vint": grid}
+    for name, wave in waves.items():
+        rising = np.interp(grid, vint[up], wave[up])
+        falling = np.interp(grid, vint[down][::-1], wave[down][::-1])
+        columns[name] = (rising + falling) / 2
+    columns["supply"] = np.full(grid.shape, np.interp(hold, time, supply))
     return columns
 
 
-def bias_fire(netlist):
-    """Neuron firing point with its NB and PB from the bias network."""
-    simulate("bias_fire", bias_preamble(netlist) + f"""vsense sense 0 0
+def held_preamble(netlist, rails):
+    """Neuron alone, with NB and PB held at the bias network's levels."""
+    return f"""* neuron on the bias network's NB and PB
+.include {HEADER}
+.include {netlist}
+vdd vdd 0 {VDD}
+vnb nb 0 {rails['nb']}
+vpb pb 0 {rails['pb']}
 vin in 0 0
 vkick kick 0 0
-xdut in kick out sense_dut vb nb pb vdd 0 neuron
+"""
+
+
+def bias_fire(netlist, rails):
+    """Neuron firing point with its NB and PB from the bias network."""
+    simulate("bias_fire", held_preamble(netlist, rails) + f"""xdut in kick out sense_dut vb nb pb vdd 0 neuron
+vvb vb 0 0.4
 vmem xdut.mem 0 0
 .control
 dc vmem 0 2 {COARSE_STEP}
@@ -325,15 +367,15 @@ wrdata bias_fire.txt v(xdut.pulse)
     return rising_crossing(vmem, pulse, VDD / 2)
 
 
-def bias_gain(netlist, vmem):
-    """.ac magnitude from the membrane to the spike node at vmem."""
-    simulate("bias_gain", bias_preamble(netlist) + f"""vsense sense 0 0
-vin in 0 0
-vkick kick 0 0
-vrest rest 0 {vmem}
+def bias_gain(netlist, rails, vmem):
+    """(.ac magnitude from the membrane to the spike node, VB pin current)."""
+    simulate("bias_gain", held_preamble(netlist, rails) + f"""vrest rest 0 {vmem}
 xdut in kick out sense_dut rest nb pb vdd 0 neuron
 vmem xdut.mem 0 dc {vmem} ac 1
 .control
+op
+let load = i(vrest)
+print load
 ac lin 1 1 1
 let gain = mag(v(xdut.spk))
 print gain
@@ -341,16 +383,22 @@ print gain
 .end
 """)
     text = (WORK / "bias_gain.out").read_text()
-    match = re.search(r"^gain\s*=\s*(\S+)", text, re.MULTILINE)
-    if not match:
-        raise BenchError("no .ac gain in the bias output")
-    return float(match.group(1))
+    found = {name: re.search(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+             for name in ("gain", "load")}
+    if not all(found.values()):
+        raise BenchError("no .ac gain or VB load in the bias output")
+    return float(found["gain"].group(1)), float(found["load"].group(1))
 
 
 def bias_train(netlist, width, period):
     """Settled (mean, peak to peak) of VB, VB1 and VINT under the SENSE train."""
     stop = TRAIN_COUNT * period
+
+    # VINT starts at the divided mean of the train, so that a count of
+    # periods rather than several integrator time constants settles it
+    start = DIVIDER * VDD * width / period
     simulate("bias_train", bias_preamble(netlist) + f"""vsense sense 0 pulse(0 {VDD} 0 10n 10n {width} {period})
+.ic v(vint)={start}
 .control
 tran {TRAIN_STEP} {stop}
 wrdata bias_train.txt v(vb) v(vb1) v(vint)
@@ -375,8 +423,9 @@ def headroom(sweep, index):
 
 def bias_figures(netlist, neuron, self_firing):
     """Rest levels A and B, seed offsets, tracking, ripple and the gains."""
-    fire = bias_fire(netlist)
     sweep = bias_sweep(netlist)
+    rails = {"nb": sweep["nb"][0], "pb": sweep["pb"][0]}
+    fire = bias_fire(netlist, rails)
     vrep = sweep["xbias.vrep"]
     vb, vb1, vint = sweep["vb"], sweep["vb1"], sweep["vint"]
 
@@ -389,7 +438,8 @@ def bias_figures(netlist, neuron, self_firing):
     print(f"vb_a_v = {vb_a:.4f}")
     print(f"da_mv = {(vb1_a - vb_a) * 1e3:.2f}")
     print(f"bias_supply_a_na = {sweep['supply'][0] * 1e9:.1f}")
-    print(f"gain_a = {bias_gain(netlist, vb_a):.4g}")
+    gain, _ = bias_gain(netlist, rails, vb_a)
+    print(f"gain_a = {gain:.4g}")
 
     # Full steering, against one packet's reach
     vb_floor = vb[-1]
@@ -417,11 +467,21 @@ def bias_figures(netlist, neuron, self_firing):
     print(f"replica_error_b_mv = {abs(vrep[nearest] - fire) * 1e3:.2f}")
     print(f"vb_ripple_mv = {ripple * 1e3:.2f}")
     print(f"db_mv = {(vb1_b - vb_b) * 1e3:.2f}")
-    print(f"gain_b = {bias_gain(netlist, vb_b):.4g}")
+    gain, load = bias_gain(netlist, rails, vb_b)
+    print(f"gain_b = {gain:.4g}")
+    print(f"vb_load_pa = {abs(load) * 1e12:.3f}")
 
-    # Seed release level and folded-path headroom
+    # Seed release level against the highest rest that carries one spike.
+    # VSINGLE is estimated from the cell: the ordinary neurons must rest
+    # dV tready / (6 td) below firing and below their self-firing point.
     try:
-        print(f"vseed_v = {value_at_fall(vint, vb1, self_firing, vb):.4f}")
+        vseed = value_at_fall(vint, vb1, self_firing, vb)
+        print(f"vseed_v = {vseed:.4f}")
+        if "tready" in neuron:
+            rest = THRESHOLD_DV * neuron["tready"] / (6 * neuron["td"])
+            vsingle = min(fire - rest, self_firing)
+            print(f"vsingle_v = {vsingle:.4f}")
+            print(f"seed_window_mv = {(vsingle - vseed) * 1e3:.1f}")
     except MeasureError as error:
         print(f"seed release level not found: {error}", file=sys.stderr)
     least = min(headroom(sweep, nearest), headroom(sweep, len(vint) - 1),
@@ -505,7 +565,10 @@ def main():
     # Rest levels from the extracted bias network
     if re.search(r"^\.subckt\s+ring_bias\b", Path(NETLIST).read_text(),
                  re.IGNORECASE | re.MULTILINE):
-        bias_figures(NETLIST, extracted, self_firing)
+        try:
+            bias_figures(NETLIST, extracted, self_firing)
+        except BenchError as error:
+            print(f"no figures at A and B: {error}", file=sys.stderr)
     else:
         print(f"{NETLIST} holds no ring_bias: no figures at A and B",
               file=sys.stderr)
