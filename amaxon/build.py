@@ -59,7 +59,8 @@ def build(cell, netlist=None, root=".", recipe=None):
     runs = root / "build/magic" / cell
 
     recipe = recipe or recipe_of(cell)
-    subckt = read_netlist(netlist, cell)
+    subckt = floorplan.drawn_as_fingers(read_netlist(netlist, cell),
+                                        recipe.fingers)
     kit.kit_path()
 
     # Device cells

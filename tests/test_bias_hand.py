@@ -38,9 +38,10 @@ def design(netlist):
         if "res_xhigh_po" in line:
             lengths[name] = float(sizes["L"])
         elif "fet" in line:
-            # repeated units PT1 to PT10 count as PT
+            # units counted over m, fingers and repeated instances PT1, PT2
             group = re.sub(r"\d+$", "", name)
-            counts[group] = counts.get(group, 0) + int(sizes.get("m", 1))
+            units = int(sizes.get("m", 1)) * int(sizes.get("nf", 1))
+            counts[group] = counts.get(group, 0) + units
     return lengths, counts
 
 

@@ -15,6 +15,7 @@ from amaxon.layout.canvas import Canvas
 from amaxon.layout.devices import (Pin, View, overrides, read_mag,
                                    transistor_view)
 from amaxon.layout.floorplan import (CAPM_SPACE, SHORT_LEG_CLEARANCE, Recipe,
+                                     drawn_as_fingers,
                                      check_caps, draw_cell, expand_rows,
                                      plan_legs, plan_risers)
 from amaxon.layout.geometry import (Rect, bounding, connected_groups,
@@ -691,3 +692,36 @@ def test_garbled_and_missing_drc_reports(tmp_path):
     path.write_text("Metal1 spacing < 0.14um (met1.2)\t0 0 10 20\n")
     assert read_drc(path) == [("Metal1 spacing < 0.14um (met1.2)",
                                (0.0, 0.0, 0.05, 0.1))]
+
+
+# ------------------------------------------------------------------------------
+# Units drawn as fingers
+# ------------------------------------------------------------------------------
+
+def units():
+    return read_netlist(Path(__file__).parent / "cases" / "netlists" /
+                        "mirror_units.spice", "mirror_units")
+
+
+def test_units_become_the_fingers_of_one_device():
+    subckt = drawn_as_fingers(units(), ("PT",))
+    device = subckt.devices["PT"]
+    assert (device.count, device.fingers) == (1, 10)
+    assert device.width == pytest.approx(20.0)
+    assert device.finger_width == pytest.approx(2.0)
+
+
+def test_devices_not_named_keep_their_copies():
+    subckt = drawn_as_fingers(units(), ("PD",))
+    assert (subckt.devices["PT"].count, subckt.devices["PT"].fingers) == (10, 1)
+    assert (subckt.devices["PD"].count, subckt.devices["PD"].fingers) == (1, 1)
+
+
+def test_unknown_device_to_draw_as_fingers_fails():
+    with pytest.raises(LayoutError, match="no such device"):
+        drawn_as_fingers(units(), ("PX",))
+
+
+def test_capacitor_is_not_drawn_as_fingers():
+    with pytest.raises(LayoutError, match="only a transistor"):
+        drawn_as_fingers(units(), ("C",))

@@ -206,7 +206,7 @@ C {lab_pin.sym} 20 890 0 0 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 950 0 0 {name=l156 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} -20 920 0 0 {name=l157 sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 20 920 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 920 0 0 {name=AFB W=0.42 L=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 920 0 0 {name=AFB W=0.42 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 890 0 0 {name=l159 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 220 950 0 0 {name=l160 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 920 0 0 {name=l161 sig_type=std_logic lab=NB}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 1220 1090 0 0 {name=l185 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1220 1150 0 0 {name=l186 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 1180 1120 0 0 {name=l187 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1220 1120 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1120 0 0 {name=PT W=20 L=8 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1120 0 0 {name=PT W=2 L=8 nf=1 mult=10 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 1090 0 0 {name=l189 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 1150 0 0 {name=l190 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1380 1120 0 0 {name=l191 sig_type=std_logic lab=PT}
@@ -274,22 +274,22 @@ C {lab_pin.sym} 420 1290 0 0 {name=l207 sig_type=std_logic lab=PCM}
 C {lab_pin.sym} 420 1350 0 0 {name=l208 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 380 1320 0 0 {name=l209 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 420 1320 0 0 {name=l210 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1320 0 0 {name=PTT W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1320 0 0 {name=PTT W=2 L=8 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1290 0 0 {name=l211 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1350 0 0 {name=l212 sig_type=std_logic lab=NTC}
 C {lab_pin.sym} 580 1320 0 0 {name=l213 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 620 1320 0 0 {name=l214 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1320 0 0 {name=PTTC W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1320 0 0 {name=PTTC W=2 L=8 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1290 0 0 {name=l215 sig_type=std_logic lab=NTC}
 C {lab_pin.sym} 820 1350 0 0 {name=l216 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 780 1320 0 0 {name=l217 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 820 1320 0 0 {name=l218 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1320 0 0 {name=NT W=8 L=8 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1320 0 0 {name=NT W=2 L=8 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 1290 0 0 {name=l219 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1020 1350 0 0 {name=l220 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1320 0 0 {name=l221 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1020 1320 0 0 {name=l222 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1320 0 0 {name=TT W=8 L=8 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1320 0 0 {name=TT W=2 L=8 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1290 0 0 {name=l223 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1220 1350 0 0 {name=l224 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1320 0 0 {name=l225 sig_type=std_logic lab=NT}
@@ -324,27 +324,27 @@ C {lab_pin.sym} 1000 1490 0 0 {name=l246 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1000 1550 0 0 {name=l247 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 980 1520 0 0 {name=l248 sig_type=std_logic lab=VSS}
 T {Folded steering current and shift resistor} -20 1600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1720 0 0 {name=PF W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1720 0 0 {name=PF W=2 L=8 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1690 0 0 {name=l249 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1750 0 0 {name=l250 sig_type=std_logic lab=PF}
 C {lab_pin.sym} -20 1720 0 0 {name=l251 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 20 1720 0 0 {name=l252 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1720 0 0 {name=PFO W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1720 0 0 {name=PFO W=2 L=8 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 1690 0 0 {name=l253 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1750 0 0 {name=l254 sig_type=std_logic lab=NFC}
 C {lab_pin.sym} 180 1720 0 0 {name=l255 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 220 1720 0 0 {name=l256 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1720 0 0 {name=PFOC W=8 L=8 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1720 0 0 {name=PFOC W=2 L=8 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1690 0 0 {name=l257 sig_type=std_logic lab=NFC}
 C {lab_pin.sym} 420 1750 0 0 {name=l258 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 380 1720 0 0 {name=l259 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 420 1720 0 0 {name=l260 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1720 0 0 {name=NF W=14 L=8 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1720 0 0 {name=NF W=2 L=8 nf=1 mult=7 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1690 0 0 {name=l261 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 620 1750 0 0 {name=l262 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 1720 0 0 {name=l263 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 620 1720 0 0 {name=l264 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1720 0 0 {name=NS W=14 L=8 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1720 0 0 {name=NS W=2 L=8 nf=1 mult=7 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1690 0 0 {name=l265 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 820 1750 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 1720 0 0 {name=l267 sig_type=std_logic lab=NF}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 220 1890 0 0 {name=l278 sig_type=std_logic lab=VB1C}
 C {lab_pin.sym} 220 1950 0 0 {name=l279 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 180 1920 0 0 {name=l280 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 220 1920 0 0 {name=l281 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1920 0 0 {name=NSD W=14 L=8 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1920 0 0 {name=NSD W=2 L=8 nf=1 mult=7 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1890 0 0 {name=l282 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 420 1950 0 0 {name=l283 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 1920 0 0 {name=l284 sig_type=std_logic lab=NF}

@@ -31,4 +31,6 @@ RECIPE = Recipe(
                  ("C2", None, "CB", None, "CB1")),
     steps     = 20000,
     seeds     = (1, 2, 3),
+    fingers   = ("PT", "PTT", "PTTC", "NT", "TT", "PF", "PFO", "PFOC", "NF",
+                 "NS", "NSD"),
 )

@@ -2,7 +2,7 @@
 # floorplan.py    Rows, channels, MIMs, ring and labels of a cell
 # ==============================================================================
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from amaxon.layout import LayoutError, arrange, route
 from amaxon.layout.arrange import (CAP_CLEARANCE, CAP_GAP, CHANNEL_GAP,
@@ -53,6 +53,9 @@ class Recipe:
     Each name sequence in fixed (rows.mirror, rows.pair_common_centroid)
     stands in one row as given, and the search keeps it whole and in
     order, while other devices of that row go on either side.
+
+    Each device named in fingers has its m copies drawn as the fingers of
+    one device, which LVS merges back into the same total width.
     """
 
     rows:      tuple
@@ -68,11 +71,31 @@ class Recipe:
     segment:   float = 100.0
     grid:      tuple = ()
     fixed:     tuple = ()
+    fingers:   tuple = ()
 
 
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
+
+def drawn_as_fingers(subckt, names):
+    """subckt with the m copies of each device in names made its fingers.
+
+    The schematic keeps single-finger units in parallel, because the
+    models pick their bin by the total width, so a multi-finger device
+    simulates unlike its own fingers.
+    """
+    for name in names:
+        device = subckt.devices.get(name)
+        if device is None:
+            raise LayoutError(f"{name}: no such device to draw as fingers")
+        if device.model.kind not in TRANSISTORS:
+            raise LayoutError(f"{name}: only a transistor is drawn as fingers")
+        subckt.devices[name] = replace(device, width=device.width * device.count,
+                                       fingers=device.fingers * device.count,
+                                       count=1)
+    return subckt
+
 
 def expand_rows(recipe, subckt):
     """The recipe's rows as lists of netlist devices, and its caps.
