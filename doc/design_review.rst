@@ -75,7 +75,9 @@ Their fixes are part of *amaxon Architecture* as it now stands.
        the switching level of M1. The sweep steps 0.1 mV or less near A.
      - transfer bench, ``gain_at_start`` at 3 corners, and the 30-sample
        startup run
-     - transfer bench built, gain rows not built yet (need ``ring_bias``)
+     - built: VB at A is the chain replica's trip point, and
+       ``gain_at_start`` and ``gain_at_steady_state`` are met at 3 corners
+       on the extracted cells (section 7). The startup run is not built yet
    * - R3
      - The drain of the native steering pair would sit below its source node
        at B (Vds of -0.18 V at tt and -0.42 V at ff). In the review's
@@ -87,7 +89,9 @@ Their fixes are part of *amaxon Architecture* as it now stands.
        at ff_hot.
      - DC sweep of ``ring_bias`` from VINT to VB at 3 corners, in the
        transfer bench
-     - not built yet
+     - built: PF and PFO fold the steered current into NF, and NS sinks it
+       from VB. The least voltage on the path is 0.44 V or more
+       (``folded_headroom``, section 7)
    * - R4
      - The first single-pulse definition accepted broken rings. A ring that
        dies after 12 rotations, a burst and silence cycle, and a ring with
@@ -135,7 +139,8 @@ Their fixes are part of *amaxon Architecture* as it now stands.
        when the reference event is missing.
      - tests with a value just below zero, and one sweep point compared with
        ``.ac``
-     - gains from ``.ac`` built, settle and clear counts not built yet
+     - gains at A and B from ``.ac`` built and met (section 7), settle and
+       clear counts not built yet
    * - R8
      - An M1 four times too wide cannot fail the supply row, because the load
        caps the M1 stage current (at most 0.6 uA with six stages stuck on, a
@@ -170,7 +175,9 @@ Their fixes are part of *amaxon Architecture* as it now stands.
        reopened by S2). The transfer bench prints VSINGLE and VSEED, and
        VSEED must lie below VSINGLE.
      - transfer bench at 3 corners, and the 30-sample startup run
-     - not built yet
+     - partly built: the transfer bench prints VSEED and an estimate of
+       VSINGLE from the cell. VSEED lies 28 mV to 49 mV below it, short of
+       four sigma (finding B2). The startup run is not built yet
    * - R11
      - With KICK starting 0.6 td after the OUT5 edge, the packet of neuron 6
        adds to the kick and neuron 1 fires 0.3 td after OUT6, in its turn. A
@@ -200,7 +207,8 @@ Their fixes are part of *amaxon Architecture* as it now stands.
      - The folded current flows through RSH in series with the replica
        output, so VB = VREP - RSH ISTEER is linear and bounded by ITAIL RSH.
      - DC sweep of ``ring_bias`` from VINT to VB at 3 corners
-     - not built yet
+     - built: VB = VREP - RSH ISTEER, with a drop of 245 mV to 267 mV from A
+       to B (section 7)
    * - R14
      - A 50 mV gain region leaves at most 12 mV between G = 1 and
        G = 1 + Cm / Cfb, against 17 mV of relative mismatch at four sigma.
@@ -260,7 +268,9 @@ not yet part of the plan.
        recomputed at each corner.
      - transfer bench, VSINGLE and VSEED at 3 corners, and the 30-sample
        startup run
-     - not built yet
+     - partly built: D falls from 116 mV to 126 mV at A to 16 mV to 32 mV at
+       B. Both bounds cannot hold with the measured sigma of 31.6 mV, so
+       ``seed_offset_b`` stays pending (finding B2)
    * - S3
      - Each leak returns its membrane to VB, which must supply about 300 fC
        per spike (12 nA on average) through RSH and so sags a further 180 mV.
@@ -273,7 +283,10 @@ not yet part of the plan.
        and offset go into the budgets.
      - DC run of ``ring_bias`` with the average leak current drawn from VB
        and VB1 at 3 corners
-     - not built yet (the buffers belong to ``ring_bias``)
+     - closed by the plan's revision: the leak draws nothing from VB and
+       VB1, which drive gates only, so no buffer is built. The transfer bench
+       prints the VB pin current of a neuron at B (below 1 fA,
+       ``vb_load_pa``)
    * - S4
      - With SENSE high for 37 us of each 150 us and an integrator of
        0.45 ms, VINT swings about 100 mV each rotation, and the native pair
@@ -286,7 +299,9 @@ not yet part of the plan.
        swing, and a second pole of about one rotation is placed between RSH
        and the leaks. VB ripple is budgeted below 20 mV.
      - VB ripple in steady state from the startup bench at 3 corners
-     - not built yet
+     - built: RS1 and RS2 degenerate the pair, and CB and CB1 form the second
+       pole. Under the SENSE train of the transfer bench the ripple is 7.5 mV
+       to 8.7 mV (``vb_ripple``). The startup bench is not built yet
    * - S5
      - A seed offset taken from a tap of RSH is ISTEER times the tap
        resistance, which is zero at A. For D of 105 mV at B the tap is 39 %
@@ -297,7 +312,8 @@ not yet part of the plan.
      - The tap option is dropped. D comes from its own mirrored current and
        resistor, so the full offset is present when ISTEER is zero.
      - transfer bench, VSEED below VSINGLE at 3 corners
-     - not built yet
+     - built: D comes from a tenth of VREP / RT through R1, so DA is
+       116 mV to 126 mV while no current is steered
 
 
 ----------------------------------------
@@ -531,21 +547,22 @@ are listed below with their state after the second drawing of the neuron.
      - Self-firing now runs through the first buffer, so its trip point,
        which the replica does not model, sets where a neuron fires.
      - major
-     - not built yet (ring_bias replica). The firing point is now set by the
-       spike buffer's threshold above the diode stack, which the replica must
-       copy
+     - built: the replica holds its spike node at a copy of the spike
+       buffer's threshold, and tracks the neuron's firing point within
+       3.9 mV (``replica_tracking``)
    * - N4
      - The knee is set by M2 and the NB source, which an M1-only replica does
        not track, and the m1_wide shift may stay inside the gain region.
      - major
-     - not built yet (ring_bias replica, faults)
+     - built for the replica, which copies both stages. The faults are not
+       built yet
    * - N5
      - VL must follow VB after RSH through the descent, and the seed needs its
        own leak bias above VB1.
      - major
-     - closed in the neuron: VL is gone and the leak is a transconductor
-       whose gates are VB and the membrane, so VB drives gates only. The
-       seed's VB1 is still to be built in ring_bias
+     - closed: VL is gone and the leak is a transconductor whose gates are
+       VB and the membrane, so VB drives gates only. ``ring_bias`` makes
+       VB1 for the seed
    * - N6
      - The limiters add current while the spike is high, and the long
        extracted spike raises the duty.
@@ -592,14 +609,17 @@ fixes are part of *amaxon Architecture* as it now stands.
      - ITAIL is a reference voltage over a resistor matched to RSH, about 0.85
        of one packet's reach.
      - transfer testbench, lowest VB against one packet's reach at 3 corners
-     - not built yet (``ring_bias``)
+     - built: ITAIL is 0.4 VREP / RT, and the lowest VB lies at 0.84 of one
+       packet's reach at 3 corners, where one packet still fires the neuron
+       (section 7). Not measured over mismatch
    * - V3
      - A seed offset of a mirrored current times an xhigh_po resistor moves
        15 % with the corner, so VB1 would carry 38 mV to 96 mV of ripple.
      - critical
      - DA is a reference voltage over a matched resistor, a resistor ratio.
      - transfer testbench, DA, DB, VSEED and VSINGLE, and ``seed_offset_b``
-     - not built yet (``ring_bias``)
+     - built: DA is VREP R1 / (10 RT). ``seed_offset_b`` is missed
+       (finding B2)
    * - V4
      - A chain replica held at its trip point conducts the pulse-switched
        edge currents, which moves its trip point 90 mV to 126 mV.
@@ -608,7 +628,8 @@ fixes are part of *amaxon Architecture* as it now stands.
        devices held off. In the second drawing the reset switch is the only
        pulse-switched device, and the limiters conduct with their stage.
      - transfer testbench, ``replica_tracking``
-     - not built yet (``ring_bias``)
+     - built: the reset switch is not copied, and the replica tracks within
+       3.9 mV at 3 corners
    * - V5
      - Thirteen kick phases need 169 ring transients, about 49 minutes on 2
        cores, and kicks after 3.75 td can never fire neuron 1 first.
@@ -692,3 +713,273 @@ findings and their state are listed below.
        ss_cold.
      - minor
      - open
+
+
+--------------------------------------------
+7  Bias network
+--------------------------------------------
+
+``ring_bias`` turns IBIAS into NB and PB, the rest level VB of the ordinary
+neurons and the seed rail VB1. IBIAS enters a stacked pair of 20-unit diodes,
+so NB is the gate of a unit nMOS at 5 nA and the IBIAS pin is the cascode
+gate of the PB branch. A copy of the neuron's M1 and M2 stages holds its
+spike node at the threshold of a copy of the spike buffer through a symmetric
+OTA and a source follower, and the replica's membrane is VREP. A second OTA
+forces VREP across RT, so the reference current is VREP / RT and every
+offset below is a resistor ratio times VREP. The native pair compares VINT
+with a tap of RT. Its steered current is folded through PF and PFO into NF
+and sunk from VB by NS, so VB = VREP - RSH ISTEER. The seed rail VB1 is VREP
+plus R1 times the seed current (a tenth of the reference current) less a
+mirrored copy of ISTEER. CB and CB1 on VB and VB1 form the second pole with
+RSH and R1.
+
+The changes made against *amaxon Architecture*, section 4, while the network
+was designed are listed below. Schematic runs are DC and transient decks of
+the bias network with the extracted neuron at tt, ss_cold and ff_hot in that
+order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 34 18
+
+   * - Change
+     - Plan
+     - Measured
+     - Run
+   * - The chain replica and its threshold copy draw 330 nA to 680 nA with
+       IBIAS, and the network's budget line is raised to match
+     - replica 40 nA, mirrors and steering 150 nA
+     - at the trip point RLIM1 carries 123, 216 nA and RM2 72, 119 nA (tt,
+       ff_hot), because the neuron's limiters conduct with their stage. The
+       network draws 494, 330 and 672 nA at A
+     - transfer testbench, ``bias_supply_a_na``
+   * - The spike buffer's threshold is copied by stacks of three devices, with
+       the nMOS side doubled
+     - a copied buffer threshold
+     - a full copy draws 192 nA to 232 nA. Stacks of two and of four moved the
+       replica 10 mV and 21 mV off the neuron at ss_cold, where the chain's
+       gain at the trip is about 5. The stacks of three track within 3.9 mV
+     - schematic DC runs of the replica
+   * - The loop amplifier is a symmetric OTA whose output drives a source
+       follower onto VREP
+     - not specified
+     - a two-stage Miller OTA oscillated with 60 mV on VREP (right-half-plane
+       zero below its crossover), and the OTA alone could not source the
+       steered current (finding B4)
+     - schematic transient under the SENSE train
+   * - The reference voltage of ITAIL and of the seed current is VREP itself,
+       over RT (25 MOhm), and VREF is a tap of RT at 0.41 VREP
+     - a reference voltage over a resistor matched to RSH
+     - ITAIL RSH is 0.4 VREP RSH / RT, a resistor ratio times the trip point,
+       and the lowest VB lies 355, 371 and 342 mV below firing against a
+       packet's reach of 423, 412 and 417 mV (0.84 of it)
+     - transfer testbench
+   * - The second pole is CB (12.7 pF) on VB and CB1 (7.9 pF) on VB1
+     - about one rotation between RSH and the rails
+     - with 9.5 pF and 6.3 pF VB rippled 18.0, 16.6 and 21.5 mV under the SENSE
+       train. The final ripple is 7.7, 7.5 and 8.7 mV
+     - schematic transient, transfer testbench
+   * - R2 is 40 MOhm and C2 is 12.7 pF (0.60 ms with the divider)
+     - 16 MOhm and 19 pF (0.45 ms)
+     - VINT ripple 91, 80 and 105 mV peak to peak at B
+     - transfer testbench
+   * - The steering, tail and seed mirrors are multi-finger devices at
+       L 8 um with 2 um fingers, and the pMOS copies are cascoded
+     - unit mirrors
+     - with W 0.42 um units the lowest VB spread 425 +/- 206 mV over mismatch
+       (finding B3). Without the cascodes the steering came out 1.32 times
+       its design value (0.394 V against 0.298 V)
+     - review mismatch run, schematic DC run
+   * - The IBIAS pin sits at the cascode gate, about 1.7 V at tt
+     - about 0.9 V
+     - a stacked diode gives NB and the cascode bias from one branch
+     - schematic operating point
+   * - The curve from VINT to VB comes from a slow ramp of a forced VINT,
+       up and down, averaged
+     - DC sweep
+     - the DC sweep of the extracted cell jumped to points of kilovolts at tt
+       and ran into singular matrices at ss_cold under the run's simulator
+       settings, while single operating points were sound
+     - transfer testbench on the extracted cell
+
+The figures of the network are listed below, from ``signoff run
+signoff/pulse_ring.toml`` on the extracted ``neuron`` and ``ring_bias``
+(the ss_cold column from ``signoff sim signoff/pulse_ring.toml transfer
+--corner ss_cold`` of the same commit). B is the level that VB settles to
+while SENSE is driven at the single-pulse duty and rate (tw every 6 td).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - gain at A
+     - 28.8
+     - 4.95
+     - 38.2
+     - above 1, met
+   * - gain at B
+     - 0.062
+     - 0.013
+     - 0.303
+     - below 1, met
+   * - replica error at A (mV)
+     - 1.01
+     - 3.89
+     - 0.26
+     - at most 5, met
+   * - replica error at B (mV)
+     - 1.01
+     - 3.92
+     - 0.27
+     -
+   * - VB at A (V)
+     - 0.931
+     - 0.973
+     - 0.892
+     -
+   * - VB at B, below firing (mV)
+     - 269
+     - 250
+     - 262
+     -
+   * - lowest VB, below firing (mV)
+     - 355
+     - 371
+     - 342
+     -
+   * - one packet's reach (mV)
+     - 423
+     - 412
+     - 417
+     -
+   * - delay of one packet at the lowest VB (td)
+     - 1.46
+     - 1.51
+     - 1.41
+     -
+   * - VB ripple at B (mV)
+     - 7.65
+     - 7.50
+     - 8.72
+     - at most 20, met
+   * - DA (mV)
+     - 120.8
+     - 126.2
+     - 115.8
+     -
+   * - DB (mV)
+     - 18.5
+     - 32.1
+     - 15.7
+     - at most -1.4, missed
+   * - VSEED (V)
+     - 0.743
+     - 0.839
+     - 0.664
+     -
+   * - VSINGLE, estimated from the cell (V)
+     - 0.791
+     - 0.870
+     - 0.692
+     -
+   * - least voltage on the folded path (V)
+     - 0.556
+     - 0.437
+     - 0.489
+     - at least 0.15, met
+   * - network supply at A, IBIAS included (nA)
+     - 494
+     - 330
+     - 672
+     -
+   * - area (um2)
+     - 30,415
+     -
+     -
+     -
+
+The limit of ``seed_offset_b`` is dV / 2 - 4 sigma, with sigma the
+firing-point mismatch of one neuron against another on the same bias,
+31.6 mV from 30 Monte Carlo samples of the schematic at tt. Four sigma is
+then larger than dV / 2, and no seed offset meets the row. The mismatch comes
+from the neuron's L 0.5 um limiter MLIM1, whose gate offset moves the firing
+point one to one, and the replica copies the same device. VSEED lies 49, 31
+and 28 mV below the estimated VSINGLE, against four sigma of 126 mV. VSINGLE
+here is the lower of the self-firing point and the firing point less
+dV tready / (6 td), because the ring that would measure it is not built.
+
+
+--------------------------------------------
+8  Review of the bias network
+--------------------------------------------
+
+One reviewer with no part in the network was given the specification, the
+plan, the netlist of ``ring_bias`` as first drawn (unit W 0.42 um mirrors,
+OTA output on VREP, NS1 of six sevenths) and its measured figures. The
+reviewer ran the network with one neuron on the kit's models, with 30
+mismatch samples at tt and 20 at ss_cold and ff_hot. The findings and their
+state after the changes of section 7 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - State
+   * - B1
+     - VB1 at B (0.694 V) lay above the self-firing point (0.692 V) at
+       ff_hot, so the seed would never stop firing on its own.
+     - critical
+     - fixed: R1 and the mirrored copy give D a steeper fall and B lies
+       deeper, so VB1 at B is 0.646 V at ff_hot, 46 mV below the self-firing
+       point
+   * - B2
+     - The seed window cannot open. VSEED lies 40 mV to 58 mV below VSINGLE
+       against four sigma of about 155 mV, and DB must be negative.
+     - critical
+     - open: ``seed_offset_b`` stays pending. The neuron's firing-point
+       mismatch has to fall first, and plan risk 6 applies
+   * - B3
+     - Unit mirrors in the steering and seed paths spread the lowest VB over
+       159 mV to 884 mV below firing, past one packet's reach in 13 of 30 tt
+       samples.
+     - critical
+     - changed: multi-finger devices at L 8 um with cascoded pMOS copies.
+       Not measured over mismatch yet
+   * - B4
+     - The OTA's output could source only 40 nA, and VREP collapsed in 10 of
+       30 tt samples at full steering.
+     - critical
+     - fixed: a source follower drives VREP, with a 10 nA sink
+   * - B5
+     - The replica's own mismatch (VREP sigma about 40 mV) is as large as a
+       neuron's.
+     - major
+     - open: the replica copies MLIM1 (finding B2)
+   * - B6
+     - At ff_hot B lay 17 mV below the gain region and 39 mV below the
+       self-firing point.
+     - major
+     - fixed: B now lies 262 mV below firing at ff_hot, 62 mV below the
+       self-firing point
+   * - B7
+     - The network draws 515 nA to 695 nA, against 290 nA in the budget.
+     - major
+     - open: 494, 330 and 672 nA at A. With six neurons the ring is about
+       1.7 uA at ff_hot by estimate, against the 2.0 uA row
+   * - B8
+     - The replica was checked only when unloaded, and at ss_cold it missed
+       by about 9 mV at B.
+     - minor
+     - fixed: the testbench prints the error at B, 3.9 mV at ss_cold
+   * - B9
+     - VB takes about 5 rotations after power-up to settle at ss_cold.
+     - minor
+     - open: counts against ``single_pulse_startup``, which needs the ring
