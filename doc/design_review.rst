@@ -951,13 +951,20 @@ state after the changes of section 7 are listed below.
        159 mV to 884 mV below firing, past one packet's reach in 13 of 30 tt
        samples.
      - critical
-     - changed: multi-finger devices at L 8 um with cascoded pMOS copies.
-       Not measured over mismatch yet
+     - changed: W 2 um units at L 8 um, drawn as fingers, with cascoded
+       pMOS copies. In 30 mismatch samples of the schematic at tt the drop
+       to B is 273 +/- 36 mV and the lowest VB lies 348 +/- 73 mV below
+       firing (217 mV to 513 mV), mostly from the neuron's own firing-point
+       spread of 57 mV. The schematic draws one sample for all m units of a
+       device, so the mirror part is pessimistic
    * - B4
      - The OTA's output could source only 40 nA, and VREP collapsed in 10 of
        30 tt samples at full steering.
      - critical
-     - fixed: a source follower drives VREP, with a 10 nA sink
+     - fixed: a source follower drives VREP. Its sink is 20 nA, because
+       with 10 nA a state with VREP near 2.4 V held itself (the seed
+       current, which grows with VREP, flows back into VREP through R1).
+       No sample of the 30 latched
    * - B5
      - The replica's own mismatch (VREP sigma about 40 mV) is as large as a
        neuron's.
