@@ -176,7 +176,7 @@ Their fixes are part of *amaxon Architecture* as it now stands.
        VSEED must lie below VSINGLE.
      - transfer bench at 3 corners, and the 30-sample startup run
      - partly built: the transfer bench prints VSEED and an estimate of
-       VSINGLE from the cell. VSEED lies 28 mV to 49 mV below it, short of
+       VSINGLE from the cell. VSEED lies 29 mV to 49 mV below it, short of
        four sigma (finding B2). The startup run is not built yet
    * - R11
      - With KICK starting 0.6 td after the OUT5 edge, the packet of neuron 6
@@ -207,7 +207,7 @@ Their fixes are part of *amaxon Architecture* as it now stands.
      - The folded current flows through RSH in series with the replica
        output, so VB = VREP - RSH ISTEER is linear and bounded by ITAIL RSH.
      - DC sweep of ``ring_bias`` from VINT to VB at 3 corners
-     - built: VB = VREP - RSH ISTEER, with a drop of 245 mV to 267 mV from A
+     - built: VB = VREP - RSH ISTEER, with a drop of 245 mV to 270 mV from A
        to B (section 7)
    * - R14
      - A 50 mV gain region leaves at most 12 mV between G = 1 and
@@ -268,7 +268,7 @@ not yet part of the plan.
        recomputed at each corner.
      - transfer bench, VSINGLE and VSEED at 3 corners, and the 30-sample
        startup run
-     - partly built: D falls from 116 mV to 126 mV at A to 16 mV to 32 mV at
+     - partly built: D falls from 116 mV to 126 mV at A to 14 mV to 32 mV at
        B. Both bounds cannot hold with the measured sigma of 31.6 mV, so
        ``seed_offset_b`` stays pending (finding B2)
    * - S3
@@ -300,8 +300,8 @@ not yet part of the plan.
        and the leaks. VB ripple is budgeted below 20 mV.
      - VB ripple in steady state from the startup bench at 3 corners
      - built: RS1 and RS2 degenerate the pair, and CB and CB1 form the second
-       pole. Under the SENSE train of the transfer bench the ripple is 7.5 mV
-       to 8.7 mV (``vb_ripple``). The startup bench is not built yet
+       pole. Under the SENSE train of the transfer bench the ripple is 7.4 mV
+       to 8.5 mV (``vb_ripple``). The startup bench is not built yet
    * - S5
      - A seed offset taken from a tap of RSH is ISTEER times the tap
        resistance, which is zero at A. For D of 105 mV at B the tap is 39 %
@@ -549,7 +549,7 @@ are listed below with their state after the second drawing of the neuron.
      - major
      - built: the replica holds its spike node at a copy of the spike
        buffer's threshold, and tracks the neuron's firing point within
-       3.9 mV (``replica_tracking``)
+       4 mV (``replica_tracking``)
    * - N4
      - The knee is set by M2 and the NB source, which an M1-only replica does
        not track, and the m1_wide shift may stay inside the gain region.
@@ -629,7 +629,7 @@ fixes are part of *amaxon Architecture* as it now stands.
        pulse-switched device, and the limiters conduct with their stage.
      - transfer testbench, ``replica_tracking``
      - built: the reset switch is not copied, and the replica tracks within
-       3.9 mV at 3 corners
+       4 mV at 3 corners
    * - V5
      - Thirteen kick phases need 169 ring transients, about 49 minutes on 2
        cores, and kicks after 3.75 td can never fire neuron 1 first.
@@ -751,7 +751,7 @@ order.
      - replica 40 nA, mirrors and steering 150 nA
      - at the trip point RLIM1 carries 123, 216 nA and RM2 72, 119 nA (tt,
        ff_hot), because the neuron's limiters conduct with their stage. The
-       network draws 494, 330 and 672 nA at A
+       network draws 504, 340 and 682 nA at A
      - transfer testbench, ``bias_supply_a_na``
    * - The spike buffer's threshold is copied by stacks of three devices, with
        the nMOS side doubled
@@ -771,13 +771,13 @@ order.
        over RT (25 MOhm), and VREF is a tap of RT at 0.41 VREP
      - a reference voltage over a resistor matched to RSH
      - ITAIL RSH is 0.4 VREP RSH / RT, a resistor ratio times the trip point,
-       and the lowest VB lies 355, 371 and 342 mV below firing against a
+       and the lowest VB lies 354, 371 and 344 mV below firing against a
        packet's reach of 423, 412 and 417 mV (0.84 of it)
      - transfer testbench
    * - The second pole is CB (12.7 pF) on VB and CB1 (7.9 pF) on VB1
      - about one rotation between RSH and the rails
      - with 9.5 pF and 6.3 pF VB rippled 18.0, 16.6 and 21.5 mV under the SENSE
-       train. The final ripple is 7.7, 7.5 and 8.7 mV
+       train. The final ripple is 7.4, 7.5 and 8.5 mV
      - schematic transient, transfer testbench
    * - R2 is 40 MOhm and C2 is 12.7 pF (0.60 ms with the divider)
      - 16 MOhm and 19 pF (0.45 ms)
@@ -803,10 +803,11 @@ order.
      - transfer testbench on the extracted cell
 
 The figures of the network are listed below, from ``signoff run
-signoff/pulse_ring.toml`` on the extracted ``neuron`` and ``ring_bias``
-(the ss_cold column from ``signoff sim signoff/pulse_ring.toml transfer
---corner ss_cold`` of the same commit). B is the level that VB settles to
-while SENSE is driven at the single-pulse duty and rate (tw every 6 td).
+signoff/pulse_ring.toml`` inside ``.ci/run`` on a clean clone of the commit
+that added this section, run on two cores (19 minutes for the whole job).
+The cells are the extracted ``neuron`` and ``ring_bias``. B is the level that
+VB settles to while SENSE is driven at the single-pulse duty and rate (tw
+every 6 td).
 
 .. list-table::
    :header-rows: 1
@@ -818,39 +819,39 @@ while SENSE is driven at the single-pulse duty and rate (tw every 6 td).
      - ff_hot
      - Row
    * - gain at A
-     - 28.8
+     - 33.3
      - 4.95
-     - 38.2
+     - 35.2
      - above 1, met
    * - gain at B
-     - 0.062
+     - 0.060
      - 0.013
-     - 0.303
+     - 0.248
      - below 1, met
    * - replica error at A (mV)
-     - 1.01
-     - 3.89
-     - 0.26
+     - 1.20
+     - 3.91
+     - 2.85
      - at most 5, met
    * - replica error at B (mV)
-     - 1.01
-     - 3.92
-     - 0.27
+     - 0.66
+     - 3.93
+     - 3.13
      -
    * - VB at A (V)
-     - 0.931
+     - 0.930
      - 0.973
-     - 0.892
+     - 0.891
      -
    * - VB at B, below firing (mV)
      - 269
      - 250
-     - 262
+     - 273
      -
    * - lowest VB, below firing (mV)
-     - 355
+     - 354
      - 371
-     - 342
+     - 344
      -
    * - one packet's reach (mV)
      - 423
@@ -862,10 +863,15 @@ while SENSE is driven at the single-pulse duty and rate (tw every 6 td).
      - 1.51
      - 1.41
      -
+   * - VINT ripple at B (mV)
+     - 91
+     - 80
+     - 105
+     -
    * - VB ripple at B (mV)
-     - 7.65
+     - 7.40
      - 7.50
-     - 8.72
+     - 8.52
      - at most 20, met
    * - DA (mV)
      - 120.8
@@ -873,14 +879,14 @@ while SENSE is driven at the single-pulse duty and rate (tw every 6 td).
      - 115.8
      -
    * - DB (mV)
-     - 18.5
+     - 18.2
      - 32.1
-     - 15.7
+     - 14.3
      - at most -1.4, missed
    * - VSEED (V)
      - 0.743
      - 0.839
-     - 0.664
+     - 0.663
      -
    * - VSINGLE, estimated from the cell (V)
      - 0.791
@@ -890,15 +896,15 @@ while SENSE is driven at the single-pulse duty and rate (tw every 6 td).
    * - least voltage on the folded path (V)
      - 0.556
      - 0.437
-     - 0.489
+     - 0.490
      - at least 0.15, met
    * - network supply at A, IBIAS included (nA)
-     - 494
-     - 330
-     - 672
+     - 504
+     - 340
+     - 682
      -
    * - area (um2)
-     - 30,415
+     - 30,262
      -
      -
      -
@@ -909,7 +915,7 @@ firing-point mismatch of one neuron against another on the same bias,
 then larger than dV / 2, and no seed offset meets the row. The mismatch comes
 from the neuron's L 0.5 um limiter MLIM1, whose gate offset moves the firing
 point one to one, and the replica copies the same device. VSEED lies 49, 31
-and 28 mV below the estimated VSINGLE, against four sigma of 126 mV. VSINGLE
+and 29 mV below the estimated VSINGLE, against four sigma of 126 mV. VSINGLE
 here is the lower of the self-firing point and the firing point less
 dV tready / (6 td), because the ring that would measure it is not built.
 
@@ -938,7 +944,7 @@ state after the changes of section 7 are listed below.
        ff_hot, so the seed would never stop firing on its own.
      - critical
      - fixed: R1 and the mirrored copy give D a steeper fall and B lies
-       deeper, so VB1 at B is 0.646 V at ff_hot, 46 mV below the self-firing
+       deeper, so VB1 at B is 0.634 V at ff_hot, 58 mV below the self-firing
        point
    * - B2
      - The seed window cannot open. VSEED lies 40 mV to 58 mV below VSINGLE
@@ -974,18 +980,18 @@ state after the changes of section 7 are listed below.
      - At ff_hot B lay 17 mV below the gain region and 39 mV below the
        self-firing point.
      - major
-     - fixed: B now lies 262 mV below firing at ff_hot, 62 mV below the
+     - fixed: B now lies 273 mV below firing at ff_hot, 73 mV below the
        self-firing point
    * - B7
      - The network draws 515 nA to 695 nA, against 290 nA in the budget.
      - major
-     - open: 494, 330 and 672 nA at A. With six neurons the ring is about
+     - open: 504, 340 and 682 nA at A. With six neurons the ring is about
        1.7 uA at ff_hot by estimate, against the 2.0 uA row
    * - B8
      - The replica was checked only when unloaded, and at ss_cold it missed
        by about 9 mV at B.
      - minor
-     - fixed: the testbench prints the error at B, 3.9 mV at ss_cold
+     - fixed: the testbench prints the error at B, 3.9 mV at ss_cold and 3.1 mV at ff_hot
    * - B9
      - VB takes about 5 rotations after power-up to settle at ss_cold.
      - minor
