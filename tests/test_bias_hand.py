@@ -2,22 +2,18 @@
 # test_bias_hand.py    Hand calculations against the extracted bias network
 # ==============================================================================
 
-import importlib.util
 import re
-import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from amaxon.kit import KitError, kit_path
 from amaxon.measure import MeasureError
 
 ROOT      = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "ring_bias.spice"
 SCHEMATIC = ROOT / "build" / "xschem" / "ring_bias.spice"
-VDD       = 3.3      # V
 DEPTH     = 0.25     # V, VB below VREP where D is checked
 SPREAD    = 0.25     # relative, catches a factor of 2
 
@@ -45,34 +41,16 @@ def design(netlist):
     return lengths, counts
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("transfer_run",
-                                                  ROOT / "benches/transfer/run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
-def sweep(tmp_path_factory):
-    """The SENSE sweep of the extracted cell, or the reason it is missing."""
+def sweep(transfer_bench):
+    """The VINT-to-VB curve of the extracted cell, or the reason it is missing."""
     for path, hint in ((EXTRACTED, "make extract"), (SCHEMATIC, "make netlists")):
         if not path.is_file():
             return f"{path} is missing, run {hint}"
-    if shutil.which("ngspice") is None:
-        return "ngspice is not on the PATH"
-    try:
-        models = kit_path() / "libs.tech" / "combined" / "sky130.lib.spice"
-    except KitError as error:
-        return str(error)
+    if isinstance(transfer_bench, str):
+        return transfer_bench
 
-    work = tmp_path_factory.mktemp("bias_hand")
-    header = work / "header.spice"
-    header.write_text(f".lib {models} tt\n.temp 27\n")
-    (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-
-    bench = load_bench()
-    bench.HEADER, bench.WORK, bench.VDD = str(header), work, VDD
+    bench = transfer_bench
     try:
         columns = bench.bias_sweep(str(EXTRACTED))
         lengths, counts = design(SCHEMATIC)

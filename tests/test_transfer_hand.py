@@ -2,14 +2,11 @@
 # test_transfer_hand.py    Hand calculations against the extracted neuron
 # ==============================================================================
 
-import importlib.util
-import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from amaxon.kit import KitError, kit_path
 from amaxon.measure import MeasureError
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -45,16 +42,8 @@ def wire_capacitance(netlist, node):
     return total
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("transfer_run",
-                                                  ROOT / "benches/transfer/run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
-def simulation(tmp_path_factory):
+def simulation(transfer_bench):
     """The timing figures and capacitances, or the reason they are missing.
 
     A missing input is returned as a message, so that every test fails on
@@ -62,24 +51,11 @@ def simulation(tmp_path_factory):
     """
     if not EXTRACTED.is_file():
         return f"{EXTRACTED} is missing, run make extract"
-    if shutil.which("ngspice") is None:
-        return "ngspice is not on the PATH"
-    try:
-        models = kit_path() / "libs.tech" / "combined" / "sky130.lib.spice"
-    except KitError as error:
-        return str(error)
-    if not models.is_file():
-        return f"{models} is missing"
+    if isinstance(transfer_bench, str):
+        return transfer_bench
 
-    # Model header and simulator settings, one thread per run
-    work = tmp_path_factory.mktemp("hand")
-    header = work / "header.spice"
-    header.write_text(f".lib {models} tt\n.temp 27\n")
-    (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-
-    bench = load_bench()
-    bench.HEADER, bench.NETLIST, bench.WORK, bench.VDD = \
-        str(header), str(EXTRACTED), work, VDD
+    bench = transfer_bench
+    bench.NETLIST = str(EXTRACTED)
     try:
         figures = bench.timing(str(EXTRACTED), "hand")
         membrane, feedback = bench.mim_caps(EXTRACTED)
@@ -87,7 +63,7 @@ def simulation(tmp_path_factory):
     except (bench.BenchError, MeasureError, ValueError, IndexError) as error:
         return f"extracted neuron not measured: {error}"
     if figures is None:
-        return f"no spike on the extracted neuron (decks in {work})"
+        return f"no spike on the extracted neuron (decks in {bench.WORK})"
 
     return SimpleNamespace(figures=figures, membrane=membrane, feedback=feedback,
                            wire=wire, total=membrane + feedback + wire,
