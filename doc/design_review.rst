@@ -805,11 +805,8 @@ order.
      - a neuron drawn for timing alone
      - the firing point moved one to one with MLIM1's gate offset (29.8 mV
        sigma), so the sigma of one neuron against another was 31.6 mV at tt
-       and ``seed_offset_b`` could not be met. In 17 of 200 samples at tt
-       the buffer's nMOS limiter overtook its pMOS limiter and the firing
-       point fell to about 0.80 V. Split, sigma is 12.1, 9.8 and 13.3 mV with
-       no such sample. The cell grows to 2,464 um2 and the neuron's rows stay
-       met
+       and ``seed_offset_b`` could not be met. Split, it is 12.1, 9.8 and
+       13.3 mV. The cell grows to 2,464 um2 and the neuron's rows stay met
      - Monte Carlo of two neurons on one bias, 30 samples per corner,
        schematic; transfer testbench
    * - The curve from VINT to VB comes from a slow ramp of a forced VINT,
@@ -966,12 +963,6 @@ lies 374 mV below firing against one packet's reach of 389 mV, where one
 packet still fires the neuron after 1.50 td. VSINGLE here is the lower of the
 self-firing point and the firing point less dV tready / (6 td), because the
 ring that would measure it is not built.
-
-The neuron's extracted timing rows hang on a few femtofarads that the
-placement search decides. With the recipe unchanged, three of seven lengths
-of MD1 tried between 1.5 um and 2 um gave layouts that missed
-``neuron_timing_extraction_td`` (0.89 to 0.93) or ``_tw`` (1.13 to 1.14), so
-a later change of the netlist can move these rows.
 
 
 --------------------------------------------
