@@ -176,7 +176,7 @@ Their fixes are part of *amaxon Architecture* as it now stands.
        VSEED must lie below VSINGLE.
      - transfer bench at 3 corners, and the 30-sample startup run
      - partly built: the transfer bench prints VSEED and an estimate of
-       VSINGLE from the cell. VSEED lies 29 mV to 50 mV below it, short of
+       VSINGLE from the cell. VSEED lies 29 mV to 49 mV below it, short of
        four sigma (finding B2). The startup run is not built yet
    * - R11
      - With KICK starting 0.6 td after the OUT5 edge, the packet of neuron 6
@@ -207,7 +207,7 @@ Their fixes are part of *amaxon Architecture* as it now stands.
      - The folded current flows through RSH in series with the replica
        output, so VB = VREP - RSH ISTEER is linear and bounded by ITAIL RSH.
      - DC sweep of ``ring_bias`` from VINT to VB at 3 corners
-     - built: VB = VREP - RSH ISTEER, with a drop of 203 mV to 241 mV from A
+     - built: VB = VREP - RSH ISTEER, with a drop of 245 mV to 270 mV from A
        to B (section 7)
    * - R14
      - A 50 mV gain region leaves at most 12 mV between G = 1 and
@@ -268,9 +268,9 @@ not yet part of the plan.
        recomputed at each corner.
      - transfer bench, VSINGLE and VSEED at 3 corners, and the 30-sample
        startup run
-     - partly built: D falls from 115 mV to 128 mV at A to 25 mV to 50 mV at
-       B, below dV / 2 - 4 sigma (``seed_offset_b``, met). The lower bound,
-       VSEED four sigma below VSINGLE, is missed by the estimate (finding B2)
+     - partly built: D falls from 116 mV to 126 mV at A to 14 mV to 32 mV at
+       B. Both bounds cannot hold with the measured sigma of 31.6 mV, so
+       ``seed_offset_b`` stays pending (finding B2)
    * - S3
      - Each leak returns its membrane to VB, which must supply about 300 fC
        per spike (12 nA on average) through RSH and so sags a further 180 mV.
@@ -300,8 +300,8 @@ not yet part of the plan.
        and the leaks. VB ripple is budgeted below 20 mV.
      - VB ripple in steady state from the startup bench at 3 corners
      - built: RS1 and RS2 degenerate the pair, and CB and CB1 form the second
-       pole. Under the SENSE train of the transfer bench the ripple is 8.3 mV
-       to 10.2 mV (``vb_ripple``). The startup bench is not built yet
+       pole. Under the SENSE train of the transfer bench the ripple is 7.4 mV
+       to 8.5 mV (``vb_ripple``). The startup bench is not built yet
    * - S5
      - A seed offset taken from a tap of RSH is ISTEER times the tap
        resistance, which is zero at A. For D of 105 mV at B the tap is 39 %
@@ -609,17 +609,17 @@ fixes are part of *amaxon Architecture* as it now stands.
      - ITAIL is a reference voltage over a resistor matched to RSH, about 0.85
        of one packet's reach.
      - transfer testbench, lowest VB against one packet's reach at 3 corners
-     - built: ITAIL is 0.4 VREP / RT. The lowest VB lies at 0.89 to 0.96 of
-       one packet's reach with the split neuron (0.84 with the first), and
-       one packet still fires the neuron there (section 7). Not measured
-       over mismatch
+     - built: ITAIL is 0.4 VREP / RT, and the lowest VB lies at 0.84 of one
+       packet's reach at 3 corners, where one packet still fires the neuron
+       (section 7). Not measured over mismatch
    * - V3
      - A seed offset of a mirrored current times an xhigh_po resistor moves
        15 % with the corner, so VB1 would carry 38 mV to 96 mV of ripple.
      - critical
      - DA is a reference voltage over a matched resistor, a resistor ratio.
      - transfer testbench, DA, DB, VSEED and VSINGLE, and ``seed_offset_b``
-     - built: DA is VREP R1 / (10 RT), and ``seed_offset_b`` is met
+     - built: DA is VREP R1 / (10 RT). ``seed_offset_b`` is missed
+       (finding B2)
    * - V4
      - A chain replica held at its trip point conducts the pulse-switched
        edge currents, which moves its trip point 90 mV to 126 mV.
@@ -683,10 +683,8 @@ findings and their state are listed below.
        the top of the diode stack. Four sigma then exceeds the gain region
        at ss_cold, and the seed window of the plan closes.
      - critical
-     - fixed with the bias network (section 7): the devices that set the trip
-       are split into separate units, so their offsets average. The
-       firing-point sigma of one neuron against another is 12.1, 9.8 and
-       13.3 mV at tt, ss_cold and ff_hot, from 31.6 mV at tt before
+     - open: the trip must depend on long, large devices, which costs area.
+       Not changed in this drawing
    * - W4
      - The extracted readiness ratio was 1.13 at tt and 1.20 at ff_hot,
        because of 55 fF of wiring on MEM, 5 fF of it to PULSE.
@@ -753,7 +751,7 @@ order.
      - replica 40 nA, mirrors and steering 150 nA
      - at the trip point RLIM1 carries 123, 216 nA and RM2 72, 119 nA (tt,
        ff_hot), because the neuron's limiters conduct with their stage. The
-       network draws 479, 344 and 636 nA at A
+       network draws 504, 340 and 682 nA at A
      - transfer testbench, ``bias_supply_a_na``
    * - The spike buffer's threshold is copied by stacks of three devices, with
        the nMOS side doubled
@@ -773,15 +771,13 @@ order.
        over RT (25 MOhm), and VREF is a tap of RT at 0.41 VREP
      - a reference voltage over a resistor matched to RSH
      - ITAIL RSH is 0.4 VREP RSH / RT, a resistor ratio times the trip point,
-       and with the first neuron the lowest VB lay 354, 371 and 344 mV below
-       firing against a packet's reach of 423, 412 and 417 mV (0.84 of it).
-       The split neuron's shorter spike cuts the reach to 402, 389 and
-       395 mV (0.89 to 0.96 of it)
+       and the lowest VB lies 354, 371 and 344 mV below firing against a
+       packet's reach of 423, 412 and 417 mV (0.84 of it)
      - transfer testbench
    * - The second pole is CB (12.7 pF) on VB and CB1 (7.9 pF) on VB1
      - about one rotation between RSH and the rails
      - with 9.5 pF and 6.3 pF VB rippled 18.0, 16.6 and 21.5 mV under the SENSE
-       train. The final ripple is 8.7, 8.3 and 10.2 mV
+       train. The final ripple is 7.4, 7.5 and 8.5 mV
      - schematic transient, transfer testbench
    * - R2 is 40 MOhm and C2 is 12.7 pF (0.60 ms with the divider)
      - 16 MOhm and 19 pF (0.45 ms)
@@ -798,17 +794,6 @@ order.
      - about 0.9 V
      - a stacked diode gives NB and the cascode bias from one branch
      - schematic operating point
-   * - The neuron's trip devices are separate units: MLIM1 is three strings
-       of three L 0.5 um devices, MD1 two L 1.6 um devices, MLIM2 two L 0.6 um
-       devices, the spike buffer's pMOS limiter three units and its nMOS
-       limiter two L 1 um devices. The replica copies them
-     - a neuron drawn for timing alone
-     - the firing point moved one to one with MLIM1's gate offset (29.8 mV
-       sigma), so the sigma of one neuron against another was 31.6 mV at tt
-       and ``seed_offset_b`` could not be met. Split, it is 12.1, 9.8 and
-       13.3 mV. The cell grows to 2,464 um2 and the neuron's rows stay met
-     - Monte Carlo of two neurons on one bias, 30 samples per corner,
-       schematic; transfer testbench
    * - The curve from VINT to VB comes from a slow ramp of a forced VINT,
        up and down, averaged
      - DC sweep
@@ -818,11 +803,11 @@ order.
      - transfer testbench on the extracted cell
 
 The figures of the network are listed below, from ``signoff run
-signoff/pulse_ring.toml`` on the commit that split the neuron's trip devices
-(the same figures came from a run of the helper's worktree before it was
-merged). The cells are the extracted ``neuron`` and ``ring_bias``. B is the
-level that VB settles to while SENSE is driven at the single-pulse duty and
-rate (tw every 6 td).
+signoff/pulse_ring.toml`` inside ``.ci/run`` on a clean clone of the commit
+that added this section, run on two cores (19 minutes for the whole job).
+The cells are the extracted ``neuron`` and ``ring_bias``. B is the level that
+VB settles to while SENSE is driven at the single-pulse duty and rate (tw
+every 6 td).
 
 .. list-table::
    :header-rows: 1
@@ -834,135 +819,105 @@ rate (tw every 6 td).
      - ff_hot
      - Row
    * - gain at A
-     - 49.4
-     - 7.71
-     - 83.4
+     - 33.3
+     - 4.95
+     - 35.2
      - above 1, met
    * - gain at B
-     - 0.094
-     - 0.033
-     - 0.554
+     - 0.060
+     - 0.013
+     - 0.248
      - below 1, met
    * - replica error at A (mV)
-     - 1.05
-     - 1.59
-     - 0.99
+     - 1.20
+     - 3.91
+     - 2.85
      - at most 5, met
    * - replica error at B (mV)
-     - 0.29
-     - 1.60
-     - 3.79
+     - 0.66
+     - 3.93
+     - 3.13
      -
    * - VB at A (V)
      - 0.930
-     - 0.988
-     - 0.888
+     - 0.973
+     - 0.891
      -
    * - VB at B, below firing (mV)
-     - 243
-     - 205
-     - 238
+     - 269
+     - 250
+     - 273
      -
    * - lowest VB, below firing (mV)
-     - 356
-     - 374
-     - 342
+     - 354
+     - 371
+     - 344
      -
    * - one packet's reach (mV)
-     - 402
-     - 389
-     - 395
+     - 423
+     - 412
+     - 417
      -
    * - delay of one packet at the lowest VB (td)
-     - 1.44
-     - 1.50
-     - 1.39
+     - 1.46
+     - 1.51
+     - 1.41
      -
    * - VINT ripple at B (mV)
-     - 93
-     - 81
-     - 107
+     - 91
+     - 80
+     - 105
      -
    * - VB ripple at B (mV)
-     - 8.70
-     - 8.34
-     - 10.24
+     - 7.40
+     - 7.50
+     - 8.52
      - at most 20, met
    * - DA (mV)
-     - 120.7
-     - 128.2
-     - 115.4
+     - 120.8
+     - 126.2
+     - 115.8
      -
    * - DB (mV)
-     - 28.5
-     - 50.2
-     - 24.5
-     - at most 71.9, met
+     - 18.2
+     - 32.1
+     - 14.3
+     - at most -1.4, missed
    * - VSEED (V)
-     - 0.745
-     - 0.843
-     - 0.661
+     - 0.743
+     - 0.839
+     - 0.663
      -
    * - VSINGLE, estimated from the cell (V)
-     - 0.794
-     - 0.878
-     - 0.690
-     -
-   * - self-firing point (V)
-     - 0.794
-     - 0.915
-     - 0.690
+     - 0.791
+     - 0.870
+     - 0.692
      -
    * - least voltage on the folded path (V)
-     - 0.540
-     - 0.430
-     - 0.481
+     - 0.556
+     - 0.437
+     - 0.490
      - at least 0.15, met
    * - network supply at A, IBIAS included (nA)
-     - 479
-     - 344
-     - 636
+     - 504
+     - 340
+     - 682
      -
-   * - neuron tw / td
-     - 1.607
-     - 1.555
-     - 1.579
-     - 1.3 to 1.7, met
-   * - neuron tready / td
-     - 2.517
-     - 2.701
-     - 2.511
-     - 2.2 to 3.5, met
-   * - neuron td, tw, tready ratios
-     - 1.018, 1.070, 0.968
-     - 1.026, 1.064, 1.002
-     - 1.021, 1.071, 0.926
-     - 0.9 to 1.1, met
-   * - neuron supply, once per 6 td (nA)
-     - 84
-     - 54
-     - 127
-     -
-   * - area of ring_bias, of the neuron (um2)
-     - 30,783, 2,464
+   * - area (um2)
+     - 30,262
      -
      -
-     - neuron at most 2,500, met
+     -
 
 The limit of ``seed_offset_b`` is dV / 2 - 4 sigma, with sigma the
-firing-point mismatch of one neuron against another on the same bias, the
-largest of tt, ss_cold and ff_hot (13.3 mV at ff_hot), so the limit is
-71.9 mV. Before the trip devices were split, sigma was 31.6 mV at tt and the
-limit came out at -1.4 mV, which no seed offset could meet.
-
-Three margins remain thin. VSEED lies 50, 35 and 29 mV below the estimated
-VSINGLE, against four sigma of 53 mV. At ff_hot, B lies only 39 mV below the
-self-firing point and VB1 at B only 14 mV below it, because the split neuron's
-shorter spike lowers the duty, VINT and the steering. At ss_cold the lowest VB
-lies 374 mV below firing against one packet's reach of 389 mV, where one
-packet still fires the neuron after 1.50 td. VSINGLE here is the lower of the
-self-firing point and the firing point less dV tready / (6 td), because the
-ring that would measure it is not built.
+firing-point mismatch of one neuron against another on the same bias,
+31.6 mV from 30 Monte Carlo samples of the schematic at tt. Four sigma is
+then larger than dV / 2, and no seed offset meets the row. The mismatch comes
+from the neuron's L 0.5 um limiter MLIM1, whose gate offset moves the firing
+point one to one, and the replica copies the same device. VSEED lies 49, 31
+and 29 mV below the estimated VSINGLE, against four sigma of 126 mV. VSINGLE
+here is the lower of the self-firing point and the firing point less
+dV tready / (6 td), because the ring that would measure it is not built.
 
 
 --------------------------------------------
@@ -988,25 +943,22 @@ state after the changes of section 7 are listed below.
      - VB1 at B (0.694 V) lay above the self-firing point (0.692 V) at
        ff_hot, so the seed would never stop firing on its own.
      - critical
-     - fixed, with a thin margin: R1 and the mirrored copy give D a steeper
-       fall and B lies deeper. With the split neuron VB1 at B is 0.676 V at
-       ff_hot, 14 mV below the self-firing point
+     - fixed: R1 and the mirrored copy give D a steeper fall and B lies
+       deeper, so VB1 at B is 0.634 V at ff_hot, 58 mV below the self-firing
+       point
    * - B2
      - The seed window cannot open. VSEED lies 40 mV to 58 mV below VSINGLE
        against four sigma of about 155 mV, and DB must be negative.
      - critical
-     - partly fixed: with the neuron's trip devices split (section 7) sigma
-       is 13.3 mV at most and ``seed_offset_b`` is met. VSEED still lies
-       only 29 mV to 50 mV below the estimated VSINGLE, against four sigma
-       of 53 mV, so plan risk 6 stays open until the startup run shows it
+     - open: ``seed_offset_b`` stays pending. The neuron's firing-point
+       mismatch has to fall first, and plan risk 6 applies
    * - B3
      - Unit mirrors in the steering and seed paths spread the lowest VB over
        159 mV to 884 mV below firing, past one packet's reach in 13 of 30 tt
        samples.
      - critical
      - changed: W 2 um units at L 8 um, drawn as fingers, with cascoded
-       pMOS copies. In 30 mismatch samples of the schematic at tt, with the
-       first neuron, the drop
+       pMOS copies. In 30 mismatch samples of the schematic at tt the drop
        to B is 273 +/- 36 mV and the lowest VB lies 348 +/- 73 mV below
        firing (217 mV to 513 mV), mostly from the neuron's own firing-point
        spread of 57 mV. The schematic draws one sample for all m units of a
@@ -1023,26 +975,23 @@ state after the changes of section 7 are listed below.
      - The replica's own mismatch (VREP sigma about 40 mV) is as large as a
        neuron's.
      - major
-     - partly fixed: the replica copies the split trip devices of the
-       neuron. Its own spread was not measured again
+     - open: the replica copies MLIM1 (finding B2)
    * - B6
      - At ff_hot B lay 17 mV below the gain region and 39 mV below the
        self-firing point.
      - major
-     - open again: with the first neuron B lay 73 mV below the self-firing
-       point at ff_hot. With the split neuron's shorter spike B lies 238 mV
-       below firing, only 39 mV below the self-firing point. A lower VREF
-       would deepen B and was not tried
+     - fixed: B now lies 273 mV below firing at ff_hot, 73 mV below the
+       self-firing point
    * - B7
      - The network draws 515 nA to 695 nA, against 290 nA in the budget.
      - major
-     - open: 479, 344 and 636 nA at A. With six neurons of 127 nA the ring
-       is about 1.4 uA at ff_hot by estimate, against the 2.0 uA row
+     - open: 504, 340 and 682 nA at A. With six neurons the ring is about
+       1.7 uA at ff_hot by estimate, against the 2.0 uA row
    * - B8
      - The replica was checked only when unloaded, and at ss_cold it missed
        by about 9 mV at B.
      - minor
-     - fixed: the testbench prints the error at B, 1.6 mV at ss_cold and 3.8 mV at ff_hot
+     - fixed: the testbench prints the error at B, 3.9 mV at ss_cold and 3.1 mV at ff_hot
    * - B9
      - VB takes about 5 rotations after power-up to settle at ss_cold.
      - minor
