@@ -951,7 +951,17 @@ state after the changes of section 7 are listed below.
        against four sigma of about 155 mV, and DB must be negative.
      - critical
      - open: ``seed_offset_b`` stays pending. The neuron's firing-point
-       mismatch has to fall first, and plan risk 6 applies
+       mismatch has to fall first, and plan risk 6 applies. A neuron with its
+       trip devices split into separate units (MLIM1 as three strings of
+       three, MD1, MLIM2 and the spike buffer's limiters) gave a sigma of
+       12.1, 9.8 and 13.3 mV at tt, ss_cold and ff_hot (30 samples each, two
+       neurons on one bias) and met every neuron row and ``seed_offset_b``
+       (DB at most 50.2 mV against 71.9 mV). With the replica copying it, the
+       extracted ``ring_bias`` oscillated at about 155 kHz (VREP 14 mV, the
+       replica's spike node 1 V peak to peak at tt), and the transfer
+       testbench's VINT ramp then took 20 minutes. A halved OTA tail with
+       1.6 pF more on the OTA output held the extracted loop still at three
+       corners. That change is not merged, for want of time to sign it off
    * - B3
      - Unit mirrors in the steering and seed paths spread the lowest VB over
        159 mV to 884 mV below firing, past one packet's reach in 13 of 30 tt
