@@ -962,6 +962,15 @@ state after the changes of section 7 are listed below.
        testbench's VINT ramp then took 20 minutes. A halved OTA tail with
        1.6 pF more on the OTA output held the extracted loop still at three
        corners. That change is not merged, for want of time to sign it off
+   * - B10
+     - Found after the review: the replica loop of the extracted cell as
+       merged also oscillates with SENSE low, VREP 6.2 mV and 9.2 mV peak to
+       peak at tt and ff_hot (still at ss_cold), in a 1 ms transient with
+       VINT held at 0.3 V. The schematic is still. The figures of section 7
+       are averages over it, and no row or testbench figure catches it.
+     - critical
+     - open: the fix above (OTA tail halved and about 2.6 pF on the OTA
+       output) needs a second MIM slot for CR and a sign-off run
    * - B3
      - Unit mirrors in the steering and seed paths spread the lowest VB over
        159 mV to 884 mV below firing, past one packet's reach in 13 of 30 tt
