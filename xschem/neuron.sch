@@ -87,16 +87,61 @@ C {lab_pin.sym} 20 470 0 0 {name=l53 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 530 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 500 0 0 {name=l55 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 20 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 500 0 0 {name=MLIM1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 530 0 0 {name=l57 sig_type=std_logic lab=Y1}
-C {lab_pin.sym} 220 470 0 0 {name=l58 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 500 0 0 {name=l59 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 220 500 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 500 0 0 {name=MD1 W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 530 0 0 {name=l61 sig_type=std_logic lab=X}
-C {lab_pin.sym} 420 470 0 0 {name=l62 sig_type=std_logic lab=Y1}
-C {lab_pin.sym} 380 500 0 0 {name=l63 sig_type=std_logic lab=X}
-C {lab_pin.sym} 420 500 0 0 {name=l64 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 750 0 0 {name=MLIM1A1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 780 0 0 {name=l57 sig_type=std_logic lab=Y1A1}
+C {lab_pin.sym} 20 720 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 750 0 0 {name=l59 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 750 0 0 {name=l60 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 750 0 0 {name=MLIM1A2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 780 0 0 {name=l161 sig_type=std_logic lab=Y1A2}
+C {lab_pin.sym} 220 720 0 0 {name=l162 sig_type=std_logic lab=Y1A1}
+C {lab_pin.sym} 180 750 0 0 {name=l163 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 220 750 0 0 {name=l164 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 750 0 0 {name=MLIM1A3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 780 0 0 {name=l165 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 420 720 0 0 {name=l166 sig_type=std_logic lab=Y1A2}
+C {lab_pin.sym} 380 750 0 0 {name=l167 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 420 750 0 0 {name=l168 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 750 0 0 {name=MLIM1B1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 780 0 0 {name=l169 sig_type=std_logic lab=Y1B1}
+C {lab_pin.sym} 620 720 0 0 {name=l170 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 750 0 0 {name=l171 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 620 750 0 0 {name=l172 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 750 0 0 {name=MLIM1B2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 780 0 0 {name=l173 sig_type=std_logic lab=Y1B2}
+C {lab_pin.sym} 820 720 0 0 {name=l174 sig_type=std_logic lab=Y1B1}
+C {lab_pin.sym} 780 750 0 0 {name=l175 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 820 750 0 0 {name=l176 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 750 0 0 {name=MLIM1B3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 780 0 0 {name=l177 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 1020 720 0 0 {name=l178 sig_type=std_logic lab=Y1B2}
+C {lab_pin.sym} 980 750 0 0 {name=l179 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1020 750 0 0 {name=l180 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 750 0 0 {name=MLIM1C1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 780 0 0 {name=l181 sig_type=std_logic lab=Y1C1}
+C {lab_pin.sym} 1220 720 0 0 {name=l182 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 750 0 0 {name=l183 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1220 750 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 750 0 0 {name=MLIM1C2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 780 0 0 {name=l185 sig_type=std_logic lab=Y1C2}
+C {lab_pin.sym} 1420 720 0 0 {name=l186 sig_type=std_logic lab=Y1C1}
+C {lab_pin.sym} 1380 750 0 0 {name=l187 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1420 750 0 0 {name=l188 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 750 0 0 {name=MLIM1C3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 780 0 0 {name=l189 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 1620 720 0 0 {name=l190 sig_type=std_logic lab=Y1C2}
+C {lab_pin.sym} 1580 750 0 0 {name=l191 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1620 750 0 0 {name=l192 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 500 0 0 {name=MD1A W=0.42 L=1.6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 530 0 0 {name=l61 sig_type=std_logic lab=X}
+C {lab_pin.sym} 220 470 0 0 {name=l62 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 180 500 0 0 {name=l63 sig_type=std_logic lab=X}
+C {lab_pin.sym} 220 500 0 0 {name=l64 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 500 0 0 {name=MD1B W=0.42 L=1.6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 530 0 0 {name=l193 sig_type=std_logic lab=X}
+C {lab_pin.sym} 420 470 0 0 {name=l194 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 380 500 0 0 {name=l195 sig_type=std_logic lab=X}
+C {lab_pin.sym} 420 500 0 0 {name=l196 sig_type=std_logic lab=VDD}
 T {M2 stage} 580 380 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 500 0 0 {name=M2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 530 0 0 {name=l65 sig_type=std_logic lab=SPK}
@@ -118,102 +163,123 @@ C {lab_pin.sym} 1220 470 0 0 {name=l77 sig_type=std_logic lab=Z0}
 C {lab_pin.sym} 1220 530 0 0 {name=l78 sig_type=std_logic lab=Z1}
 C {lab_pin.sym} 1180 500 0 0 {name=l79 sig_type=std_logic lab=Z0}
 C {lab_pin.sym} 1220 500 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 500 0 0 {name=MLIM2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 500 0 0 {name=MLIM2A W=0.42 L=0.6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 0 {name=l81 sig_type=std_logic lab=Z1}
 C {lab_pin.sym} 1420 530 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 500 0 0 {name=l83 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1420 500 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {Spike buffer, threshold above the diode stack} -20 630 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 750 0 0 {name=MPL1 W=0.42 L=0.5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 780 0 0 {name=l85 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 20 720 0 0 {name=l86 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 750 0 0 {name=l87 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 750 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 750 0 0 {name=MPI1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 780 0 0 {name=l89 sig_type=std_logic lab=SPKB}
-C {lab_pin.sym} 220 720 0 0 {name=l90 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 180 750 0 0 {name=l91 sig_type=std_logic lab=SPK}
-C {lab_pin.sym} 220 750 0 0 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 750 0 0 {name=MNI1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 720 0 0 {name=l93 sig_type=std_logic lab=SPKB}
-C {lab_pin.sym} 420 780 0 0 {name=l94 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 380 750 0 0 {name=l95 sig_type=std_logic lab=SPK}
-C {lab_pin.sym} 420 750 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 750 0 0 {name=MNL1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 720 0 0 {name=l97 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 620 780 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 580 750 0 0 {name=l99 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 620 750 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {Output and sense buffers} -20 880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=MPL2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 0 {name=l101 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 20 970 0 0 {name=l102 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1000 0 0 {name=l103 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 1000 0 0 {name=l104 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1000 0 0 {name=MNL2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 970 0 0 {name=l105 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 220 1030 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 1000 0 0 {name=l107 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 220 1000 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1000 0 0 {name=MPO W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 1030 0 0 {name=l109 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 420 970 0 0 {name=l110 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 380 1000 0 0 {name=l111 sig_type=std_logic lab=SPKB}
-C {lab_pin.sym} 420 1000 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1000 0 0 {name=MNO W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 970 0 0 {name=l113 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 620 1030 0 0 {name=l114 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 580 1000 0 0 {name=l115 sig_type=std_logic lab=SPKB}
-C {lab_pin.sym} 620 1000 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1000 0 0 {name=MPS W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 1030 0 0 {name=l117 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 820 970 0 0 {name=l118 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 780 1000 0 0 {name=l119 sig_type=std_logic lab=SPKB}
-C {lab_pin.sym} 820 1000 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1000 0 0 {name=MNS W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 0 {name=l121 sig_type=std_logic lab=SENSE}
-C {lab_pin.sym} 1020 1030 0 0 {name=l122 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 980 1000 0 0 {name=l123 sig_type=std_logic lab=SPKB}
-C {lab_pin.sym} 1020 1000 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {Pulse buffer, own limiters for the Cfb charge} -20 1130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1250 0 0 {name=MPL3 W=0.42 L=0.5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1280 0 0 {name=l125 sig_type=std_logic lab=P3}
-C {lab_pin.sym} 20 1220 0 0 {name=l126 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1250 0 0 {name=l127 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 1250 0 0 {name=l128 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1250 0 0 {name=MNL3 W=0.42 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 1220 0 0 {name=l129 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 220 1280 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 1250 0 0 {name=l131 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 220 1250 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1250 0 0 {name=MPR W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 1280 0 0 {name=l133 sig_type=std_logic lab=PULSE}
-C {lab_pin.sym} 420 1220 0 0 {name=l134 sig_type=std_logic lab=P3}
-C {lab_pin.sym} 380 1250 0 0 {name=l135 sig_type=std_logic lab=SPKB}
-C {lab_pin.sym} 420 1250 0 0 {name=l136 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1250 0 0 {name=MNR W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1220 0 0 {name=l137 sig_type=std_logic lab=PULSE}
-C {lab_pin.sym} 620 1280 0 0 {name=l138 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 580 1250 0 0 {name=l139 sig_type=std_logic lab=SPKB}
-C {lab_pin.sym} 620 1250 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {Reset} 780 1130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1250 0 0 {name=MRSTSW W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 1220 0 0 {name=l141 sig_type=std_logic lab=MEM}
-C {lab_pin.sym} 820 1280 0 0 {name=l142 sig_type=std_logic lab=R1}
-C {lab_pin.sym} 780 1250 0 0 {name=l143 sig_type=std_logic lab=PULSE}
-C {lab_pin.sym} 820 1250 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1250 0 0 {name=MRST W=0.42 L=3.2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1020 1220 0 0 {name=l145 sig_type=std_logic lab=R1}
-C {lab_pin.sym} 1020 1280 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 1250 0 0 {name=l147 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1020 1250 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {Membrane and feedback} 1180 1130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1250 0 0 {name=CM model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1220 0 0 {name=l149 sig_type=std_logic lab=MEM}
-C {lab_pin.sym} 1200 1280 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1250 0 0 {name=CFB model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1220 0 0 {name=l151 sig_type=std_logic lab=MEM}
-C {lab_pin.sym} 1400 1280 0 0 {name=l152 sig_type=std_logic lab=PULSE}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 500 0 0 {name=MLIM2B W=0.42 L=0.6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 470 0 0 {name=l197 sig_type=std_logic lab=Z1}
+C {lab_pin.sym} 1620 530 0 0 {name=l198 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 500 0 0 {name=l199 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1620 500 0 0 {name=l200 sig_type=std_logic lab=VSS}
+T {M1 stage limiter, three strings of three in parallel} -20 630 0 0 0.4 0.4 {}
+T {Spike buffer, threshold above the diode stack} -20 880 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=MPL1A W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 0 {name=l85 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 20 970 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=l87 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 1000 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1000 0 0 {name=MPL1B W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1030 0 0 {name=l201 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 220 970 0 0 {name=l202 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 1000 0 0 {name=l203 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 220 1000 0 0 {name=l204 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1000 0 0 {name=MPL1C W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 0 {name=l205 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 420 970 0 0 {name=l206 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 1000 0 0 {name=l207 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 420 1000 0 0 {name=l208 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1000 0 0 {name=MPI1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 0 {name=l89 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 620 970 0 0 {name=l90 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 580 1000 0 0 {name=l91 sig_type=std_logic lab=SPK}
+C {lab_pin.sym} 620 1000 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1000 0 0 {name=MNI1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l93 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 820 1030 0 0 {name=l94 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 780 1000 0 0 {name=l95 sig_type=std_logic lab=SPK}
+C {lab_pin.sym} 820 1000 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1000 0 0 {name=MNL1A W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 0 {name=l97 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1020 1030 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1000 0 0 {name=l99 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1020 1000 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1000 0 0 {name=MNL1B W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l209 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1220 1030 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1000 0 0 {name=l211 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1220 1000 0 0 {name=l212 sig_type=std_logic lab=VSS}
+T {Output and sense buffers} -20 1130 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1250 0 0 {name=MPL2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1280 0 0 {name=l101 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 20 1220 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1250 0 0 {name=l103 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 1250 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1250 0 0 {name=MNL2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1220 0 0 {name=l105 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 220 1280 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1250 0 0 {name=l107 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 1250 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1250 0 0 {name=MPO W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1280 0 0 {name=l109 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 420 1220 0 0 {name=l110 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 380 1250 0 0 {name=l111 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 420 1250 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1250 0 0 {name=MNO W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1220 0 0 {name=l113 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 620 1280 0 0 {name=l114 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 580 1250 0 0 {name=l115 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 620 1250 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1250 0 0 {name=MPS W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1280 0 0 {name=l117 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 820 1220 0 0 {name=l118 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 780 1250 0 0 {name=l119 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 820 1250 0 0 {name=l120 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1250 0 0 {name=MNS W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 1220 0 0 {name=l121 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1020 1280 0 0 {name=l122 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 980 1250 0 0 {name=l123 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 1020 1250 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {Pulse buffer, own limiters for the Cfb charge} -20 1380 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1500 0 0 {name=MPL3 W=0.42 L=0.5 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l125 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 20 1470 0 0 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1500 0 0 {name=l127 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 1500 0 0 {name=l128 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1500 0 0 {name=MNL3 W=0.42 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 0 {name=l129 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 220 1530 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1500 0 0 {name=l131 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 1500 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1500 0 0 {name=MPR W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 0 {name=l133 sig_type=std_logic lab=PULSE}
+C {lab_pin.sym} 420 1470 0 0 {name=l134 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 380 1500 0 0 {name=l135 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 420 1500 0 0 {name=l136 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1500 0 0 {name=MNR W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l137 sig_type=std_logic lab=PULSE}
+C {lab_pin.sym} 620 1530 0 0 {name=l138 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 580 1500 0 0 {name=l139 sig_type=std_logic lab=SPKB}
+C {lab_pin.sym} 620 1500 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {Reset} 780 1380 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1500 0 0 {name=MRSTSW W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l141 sig_type=std_logic lab=MEM}
+C {lab_pin.sym} 820 1530 0 0 {name=l142 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 780 1500 0 0 {name=l143 sig_type=std_logic lab=PULSE}
+C {lab_pin.sym} 820 1500 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1500 0 0 {name=MRST W=0.42 L=3.2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 0 {name=l145 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 1020 1530 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1500 0 0 {name=l147 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1020 1500 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {Membrane and feedback} 1180 1380 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CM model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 0 {name=l149 sig_type=std_logic lab=MEM}
+C {lab_pin.sym} 1200 1530 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1500 0 0 {name=CFB model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1470 0 0 {name=l151 sig_type=std_logic lab=MEM}
+C {lab_pin.sym} 1400 1530 0 0 {name=l152 sig_type=std_logic lab=PULSE}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=KICK}
 C {opin.sym} -300 80 0 0 {name=p3 lab=OUT}
