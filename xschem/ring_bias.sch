@@ -248,7 +248,7 @@ C {lab_pin.sym} 1620 890 0 0 {name=l149 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 950 0 0 {name=l150 sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1580 920 0 0 {name=l151 sig_type=std_logic lab=AD2}
 C {lab_pin.sym} 1620 920 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 920 0 0 {name=CR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 920 0 0 {name=CR model=cap_mim_m3_1 W=28 L=28 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1800 890 0 0 {name=l153 sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1800 950 0 0 {name=l154 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1080 0 0 {name=AF W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -403,7 +403,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 1880 0 0 {name=RSH L=3175 model=res_
 C {lab_pin.sym} 1000 1850 0 0 {name=l269 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 1000 1910 0 0 {name=l270 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 980 1880 0 0 {name=l271 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1880 0 0 {name=CB model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1880 0 0 {name=CB model=cap_mim_m3_1 W=28 L=28 MF=7 spiceprefix=X}
 C {lab_pin.sym} 1200 1850 0 0 {name=l272 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1200 1910 0 0 {name=l273 sig_type=std_logic lab=VSS}
 T {Seed rail} -20 1960 0 0 0.4 0.4 {}
