@@ -214,6 +214,22 @@ def test_window_needs_ten_rotations(count, rotations):
         assert window.rotations == rotations
 
 
+@pytest.mark.parametrize("count, passes", [(24, False), (25, True)])
+def test_trial_window_of_four_rotations(count, passes):
+    times, neurons = ring(np.full(count - 1, TD))
+    window = single_pulse_window(split(times, neurons), times[-1] + TD,
+                                 rotations=4)
+    assert (window is not None) == passes
+
+
+@pytest.mark.parametrize("rotations", [0, -1, 2.5, True, "4"])
+def test_trial_window_needs_a_whole_count(rotations):
+    times, neurons = clean()
+    with pytest.raises(MeasureError, match="positive whole number"):
+        single_pulse_window(split(times, neurons), times[-1] + TD,
+                            rotations=rotations)
+
+
 @pytest.mark.parametrize("silence, passes", [(1.4, True), (1.6, False)])
 def test_window_reaches_the_run_end(silence, passes):
     times, neurons = clean(rotations=30)

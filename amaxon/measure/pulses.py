@@ -214,11 +214,13 @@ def _suffix(values, reduce):
     return reduce.accumulate(values[::-1])[::-1]
 
 
-def single_pulse_window(edges, end):
+def single_pulse_window(edges, end, rotations=MIN_ROTATIONS):
     """The single-pulse window of the ring, or None.
 
     edges holds the rising edges of each neuron in ring order, and end is
-    the end of the run. Every run of consecutive edges is a candidate, and
+    the end of the run. A window lasts at least rotations whole rotations,
+    ten by the definition; short trial runs pass fewer.
+    Every run of consecutive edges is a candidate, and
     it may start at any neuron; each is judged with its own median stage
     delay and period. The longest run that passes wins, and of runs of
     equal length the one ending last, so that the window describes the ring
@@ -229,7 +231,9 @@ def single_pulse_window(edges, end):
     if times.size and end < times[-1]:
         raise MeasureError(f"run ends at {end:.6g} s, before its last edge "
                            f"at {times[-1]:.6g} s")
-    least = MIN_ROTATIONS * size
+    if isinstance(rotations, bool) or not isinstance(rotations, int) or rotations < 1:
+        raise MeasureError(f"rotations must be a positive whole number: {rotations!r}")
+    least = rotations * size
     count = times.size
     if count <= least:
         return None

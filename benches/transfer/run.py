@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from amaxon.measure import MeasureError                                  # noqa: E402
 from amaxon.measure.bias import (least_headroom, settled_window,        # noqa: E402
                                  value_at_fall)
+from amaxon.measure.pulses import rising_edges, single_pulse_window     # noqa: E402
 from amaxon.measure.transfer import (bisection_steps, find_regions,     # noqa: E402
                                      ramp_slope, ratio, read_sweep,
                                      rising_crossing, self_firing_point,
@@ -47,11 +48,16 @@ RAMP_TIME    = 40e-3       # s, VINT ramp from 0 V to RAMP_TOP and back
 RAMP_TOP     = 1.0         # V, VINT that steers the whole tail
 RAMP_STEP    = 20e-6
 SWEEP_STEP   = 10e-3       # V, VINT grid of the curve
-TRAIN_COUNT  = 30          # periods of the SENSE pulse train
-DIVIDER      = 0.5         # RB / (RA + RB)
-TRAIN_STEP   = 0.5e-6
+RING_COUNT   = 40          # rotations of SENSE in the steady-state run
+RING_STOP    = 20e-3       # s, longest steady-state run
+RING_STEP    = 1e-6
+RAMP_UP      = 100e-6      # s, supply ramp of the ring
 WINDOW_COUNT = 3           # periods in each settling window
-SETTLE_LIMIT = 1e-3        # V, move of the mean VINT between two windows
+SETTLE_LIMIT = 2e-3        # V, move of the mean VINT between two windows
+TRIAL_COUNT  = 5           # rotations of a VSINGLE trial
+TRIAL_PASS   = 4           # whole rotations that a trial must carry
+TRIAL_STEPS  = 7           # bisection steps of VSINGLE
+KICK_WIDTH   = 2.0         # td, KICK that launches a trial spike
 
 # Devices of the folded steering path and the nodes across each
 FOLDED = {
@@ -390,26 +396,96 @@ print gain
     return float(found["gain"].group(1)), float(found["load"].group(1))
 
 
-def bias_train(netlist, width, period):
-    """Settled (mean, peak to peak) of VB, VB1 and VINT under the SENSE train."""
-    stop = TRAIN_COUNT * period
-
-    # VINT starts at the divided mean of the train, so that a count of
-    # periods rather than several integrator time constants settles it
-    start = DIVIDER * VDD * width / period
-    simulate("bias_train", bias_preamble(netlist) + f"""vsense sense 0 pulse(0 {VDD} 0 10n 10n {width} {period})
-.ic v(vint)={start}
+def ring_steady(netlist):
+    """Settled (mean, peak to peak) of VB, VB1 and VINT in the ring's own
+    single-pulse steady state, after a supply ramp, or None without one."""
+    outputs = " ".join(f"out{number}" for number in range(1, 7))
+    loads = "\n".join(f"cout{number} out{number} 0 100f" for number in range(1, 7))
+    simulate("ring", f"""* ring to steady state
+.include {HEADER}
+.include {netlist}
+vdd vdd 0 pwl(0 0 {RAMP_UP} {VDD})
+ibias vdd ibias pwl(0 0 {RAMP_UP} {IBIAS})
+vkick kick 0 0
+xring vdd 0 ibias kick {outputs} pulse_ring
+{loads}
 .control
-tran {TRAIN_STEP} {stop}
-wrdata bias_train.txt v(vb) v(vb1) v(vint)
+set wr_singlescale
+let rotations = 0
+stop when v(xring.sense) > {VDD / 2}
+tran {RING_STEP} {RING_STOP}
+while rotations < {RING_COUNT}
+  if time[length(time) - 1] >= {RING_STOP} - 1e-9
+    break
+  end
+  if v(xring.sense)[length(time) - 1] > {VDD / 2}
+    let rotations = rotations + 1
+    delete all
+    stop when v(xring.sense) < {VDD / 2}
+  else
+    delete all
+    stop when v(xring.sense) > {VDD / 2}
+  end
+  resume
+end
+wrdata ring.txt {" ".join(f"v(out{number})" for number in range(1, 7))} v(xring.vb) v(xring.vb1) v(xring.vint)
 .endc
 .end
 """)
-    data = np.loadtxt(WORK / "bias_train.txt", ndmin=2)
+    data = np.loadtxt(WORK / "ring.txt", ndmin=2)
     time = data[:, 0]
-    return {name: settled_window(time, data[:, column], period, WINDOW_COUNT,
-                                 SETTLE_LIMIT)
-            for name, column in (("vb", 1), ("vb1", 3), ("vint", 5))}
+    edges = [rising_edges(time, data[:, number], VDD / 2) for number in range(1, 7)]
+    window = single_pulse_window(edges, time[-1])
+    if window is None:
+        return None
+    inside = time >= window.start
+    return {name: settled_window(time[inside], data[inside, column],
+                                 window.period, WINDOW_COUNT, SETTLE_LIMIT)
+            for name, column in (("vb", 7), ("vb1", 8), ("vint", 9))}
+
+
+def carries_one_spike(netlist, rails, vb, td):
+    """True when six neurons resting at vb carry one kicked spike around."""
+    stop = START + TRIAL_COUNT * 6 * td
+    lines = []
+    for number in range(1, 7):
+        before = 6 if number == 1 else number - 1
+        kick = "kick" if number == 1 else "0"
+        lines.append(f"x{number} sense{before} {kick} out{number} sense{number} "
+                     f"vb nb pb vdd 0 neuron")
+    simulate("single", held_preamble(netlist, rails).replace("vkick kick 0 0\n", "")
+             + f"""vvb vb 0 {vb}
+vkick kick 0 pulse(0 {VDD} {START} 10n 10n {KICK_WIDTH * td} 1)
+""" + "\n".join(lines) + f"""
+.control
+tran {TIME_STEP * 10} {stop}
+wrdata single.txt {" ".join(f"v(out{number})" for number in range(1, 7))}
+.endc
+.end
+""")
+    data = np.loadtxt(WORK / "single.txt", ndmin=2)
+    time = data[:, 0]
+    edges = [rising_edges(time, data[:, 2 * number - 1], VDD / 2)
+             for number in range(1, 7)]
+    if any(edge < START for found in edges for edge in found):
+        return False
+    window = single_pulse_window(edges, time[-1], rotations=TRIAL_PASS)
+    return window is not None and window.neurons[0] == 1 \
+        and window.times[0] == min(found[0] for found in edges if len(found))
+
+
+def single_spike_level(netlist, rails, low, high, td):
+    """Highest VB between low (carries) and high (does not) that carries one
+    spike, by bisection, or None when low does not carry one."""
+    if not carries_one_spike(netlist, rails, low, td):
+        return None
+    for _ in range(TRIAL_STEPS):
+        middle = (low + high) / 2
+        if carries_one_spike(netlist, rails, middle, td):
+            low = middle
+        else:
+            high = middle
+    return low
 
 
 def headroom(sweep, index):
@@ -448,12 +524,15 @@ def bias_figures(netlist, neuron, self_firing):
     reach = THRESHOLD_DV * neuron["tw"] / neuron["td"]
     print(f"packet_reach_mv = {reach * 1e3:.1f}")
 
-    # B: SENSE driven at the single-pulse duty and rate
-    period = 6 * neuron["td"]
+    # B: the ring's own single-pulse steady state
     try:
-        train = bias_train(netlist, neuron["tw"], period)
+        train = ring_steady(netlist)
     except MeasureError as error:
         print(f"bias at B not found: {error}", file=sys.stderr)
+        return
+    if train is None:
+        print("the ring reached no single-pulse window: no figures at B",
+              file=sys.stderr)
         return
     vb_b, ripple = train["vb"]
     vb1_b, _ = train["vb1"]
@@ -471,15 +550,16 @@ def bias_figures(netlist, neuron, self_firing):
     print(f"gain_b = {gain:.4g}")
     print(f"vb_load_pa = {abs(load) * 1e12:.3f}")
 
-    # Seed release level against the highest rest that carries one spike.
-    # VSINGLE is estimated from the cell: the ordinary neurons must rest
-    # dV tready / (6 td) below firing and below their self-firing point.
+    # Seed release level against the highest rest at which six neurons
+    # carry one kicked spike
     try:
         vseed = value_at_fall(vint, vb1, self_firing, vb)
         print(f"vseed_v = {vseed:.4f}")
-        if "tready" in neuron:
-            rest = THRESHOLD_DV * neuron["tready"] / (6 * neuron["td"])
-            vsingle = min(fire - rest, self_firing)
+        vsingle = single_spike_level(netlist, rails, vb_b, fire, neuron["td"])
+        if vsingle is None:
+            print("six neurons at VB of B carry no spike: no VSINGLE",
+                  file=sys.stderr)
+        else:
             print(f"vsingle_v = {vsingle:.4f}")
             print(f"seed_window_mv = {(vsingle - vseed) * 1e3:.1f}")
     except MeasureError as error:
