@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 CELLS   := neuron ring_bias pulse_ring
-LAYOUTS := neuron ring_bias
+LAYOUTS := neuron ring_bias pulse_ring
 CONFIG  := signoff/pulse_ring.toml
 
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
@@ -47,6 +47,8 @@ build/xschem/%.spice: xschem/%.sch $(SOURCES)
 # Layouts
 # ------------------------------------------------------------------------------
 
+# A cell that places others reads them from build/mag, so LAYOUTS lists it
+# after them
 layout: netlists
 	for cell in $(LAYOUTS); do $(PYTHON) -m amaxon.build $$cell; done
 

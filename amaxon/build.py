@@ -9,6 +9,7 @@ from pathlib import Path
 from amaxon import AmaxonError, kit, magic
 from amaxon.cells import recipe as recipe_of
 from amaxon.layout import LayoutError, devices, floorplan, mim, resistors
+from amaxon.layout.assembly import Assembly, draw_assembly
 from amaxon.netlist import read_netlist
 
 DRC_STYLE = "drc(full)"
@@ -59,6 +60,12 @@ def build(cell, netlist=None, root=".", recipe=None):
     runs = root / "build/magic" / cell
 
     recipe = recipe or recipe_of(cell)
+    if isinstance(recipe, Assembly):
+        drawing = draw_assembly(cell, read_netlist(netlist, cell), recipe,
+                                mag_folder)
+        write_checked(cell, [], drawing, runs, mag_folder, gds)
+        return drawing
+
     subckt = floorplan.drawn_as_fingers(read_netlist(netlist, cell),
                                         recipe.fingers)
     kit.kit_path()
@@ -110,6 +117,12 @@ def build(cell, netlist=None, root=".", recipe=None):
     # Top cell
     drawing = floorplan.draw_cell(cell, subckt, recipe, views, bare, array,
                                   grid)
+    write_checked(cell, blocks, drawing, runs, mag_folder, gds)
+    return drawing
+
+
+def write_checked(cell, blocks, drawing, runs, mag_folder, gds):
+    """Save the blocks and the drawn cell, write its GDS and run Magic's DRC."""
     gds.parent.mkdir(parents=True, exist_ok=True)
     report = runs / "drc" / "drc.txt"
     saved = [line for block in blocks
@@ -132,7 +145,6 @@ def build(cell, netlist=None, root=".", recipe=None):
         listed = "\n".join(f"  {why} at {box}" for why, box in errors[:20])
         raise LayoutError(f"{cell}: Magic finds {len(errors)} DRC errors "
                           f"({report}):\n{listed}")
-    return drawing
 
 
 def main(arguments=None):
@@ -153,7 +165,7 @@ def main(arguments=None):
     box = drawing.box
     print(f"{options.cell}: {box.width / 1000:.2f} um x "
           f"{box.height / 1000:.2f} um = {drawing.area_um2:.0f} um2, "
-          f"{len(drawing.placed) + len(drawing.caps)} devices, "
+          f"{len(drawing.placed) + len(drawing.caps)} {drawing.unit}, "
           "Magic DRC clean")
     return 0
 

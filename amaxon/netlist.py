@@ -38,19 +38,35 @@ class Device:
         return self.width / self.fingers
 
 
+@dataclass(frozen=True)
+class Instance:
+    """A call of another subcircuit of the same file.
+
+    nets maps each port of the called cell to the net it meets here. The
+    name is the netlist's, X included, as xschem gives no spiceprefix to
+    a symbol of a cell.
+    """
+
+    name:  str
+    cell:  str
+    nets:  dict
+    line:  int
+
+
 @dataclass
 class Subcircuit:
-    """The ports and kit devices of one .subckt block.
+    """The ports, kit devices and cell instances of one .subckt block.
 
     Devices are keyed by their schematic names, which are the netlist's
     instance names without the X that xschem's spiceprefix adds (the
     netlist's XM1 is the schematic's M1).
     """
 
-    name:    str
-    ports:   list
-    devices: dict = field(default_factory=dict)
-    path:    Path = None
+    name:      str
+    ports:     list
+    devices:   dict = field(default_factory=dict)
+    path:      Path = None
+    instances: dict = field(default_factory=dict)
 
     def device(self, name):
         if name not in self.devices:
@@ -58,10 +74,16 @@ class Subcircuit:
                                f"{name}")
         return self.devices[name]
 
+    def instance(self, name):
+        if name not in self.instances:
+            raise NetlistError(f"{self.path}: {self.name} has no instance "
+                               f"{name}")
+        return self.instances[name]
+
     def nets(self):
         names = set(self.ports)
-        for device in self.devices.values():
-            names.update(device.nets.values())
+        for element in (*self.devices.values(), *self.instances.values()):
+            names.update(element.nets.values())
         return names
 
 
@@ -218,6 +240,40 @@ def parse_device(words, number):
                   count=count, line=number)
 
 
+def parse_instance(words, number, cells):
+    """An Instance from the tokens of a call of a cell in cells.
+
+    cells maps the name of each subcircuit of the file to its ports.
+    """
+    positional = [word for word in words[1:] if "=" not in word]
+    *nets, cell = positional
+    ports = cells[cell]
+    if len(nets) != len(ports):
+        raise NetlistError(f"line {number}: {words[0]} has {len(nets)} "
+                           f"nets, {cell} has {len(ports)} ports")
+    return Instance(name=words[0], cell=cell, nets=dict(zip(ports, nets)),
+                    line=number)
+
+
+def called_cell(words, cells):
+    """The cell of cells that an X line calls, or None for a kit device."""
+    positional = [word for word in words[1:] if "=" not in word]
+    if words[0][0].upper() == "X" and positional \
+            and positional[-1] in cells:
+        return positional[-1]
+    return None
+
+
+def subcircuit_ports(text):
+    """Ports of every .subckt of a netlist text, by cell name."""
+    cells = {}
+    for number, line in logical_lines(text):
+        words = tokens(line, number)
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            cells[words[1]] = [word for word in words[2:] if "=" not in word]
+    return cells
+
+
 # ------------------------------------------------------------------------------
 # Subcircuits
 # ------------------------------------------------------------------------------
@@ -225,8 +281,9 @@ def parse_device(words, number):
 def read_netlist(path, cell=None):
     """The subcircuit called cell (default: the first one) of a netlist file.
 
-    Every device must be a kit model at a size within its bins. Anything
-    else in the subcircuit raises NetlistError.
+    Every device must be a kit model at a size within its bins, or a call
+    of another subcircuit of the file. Anything else in the subcircuit
+    raises NetlistError.
     """
     path = Path(path)
     if not path.is_file():
@@ -234,8 +291,10 @@ def read_netlist(path, cell=None):
 
     found = None
     current = None
+    text = path.read_text()
     try:
-        for number, line in logical_lines(path.read_text()):
+        cells = subcircuit_ports(text)
+        for number, line in logical_lines(text):
             words = tokens(line, number)
             keyword = words[0].lower()
 
@@ -266,6 +325,14 @@ def read_netlist(path, cell=None):
                 raise NetlistError(f"line {number}: {words[0]} inside "
                                    f".subckt {current.name} is not read")
 
+            if called_cell(words, cells):
+                instance = parse_instance(words, number, cells)
+                if instance.name in current.instances:
+                    raise NetlistError(f"line {number}: instance "
+                                       f"{instance.name} appears twice")
+                current.instances[instance.name] = instance
+                continue
+
             device = parse_device(words, number)
             if device.name in current.devices:
                 raise NetlistError(f"line {number}: device {device.name} "
@@ -279,6 +346,6 @@ def read_netlist(path, cell=None):
     if found is None:
         wanted = f".subckt {cell}" if cell else ".subckt"
         raise NetlistError(f"{path}: no {wanted} block")
-    if not found.devices:
+    if not found.devices and not found.instances:
         raise NetlistError(f"{path}: .subckt {found.name} has no devices")
     return found

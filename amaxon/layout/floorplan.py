@@ -612,6 +612,7 @@ class Drawing:
     box:    Rect
     placed: list
     caps:   list = ()
+    unit:   str  = "devices"
 
     @property
     def area_um2(self):

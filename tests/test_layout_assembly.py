@@ -1,0 +1,244 @@
+# ==============================================================================
+# test_layout_assembly.py    Tests of built-cell reading, routing and assembly
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+from amaxon import magic
+from amaxon.build import build
+from amaxon.layout import LayoutError
+from amaxon.layout.assembly import Assembly, place
+from amaxon.layout.built import BuiltCell, Placement, flatten, read_cell
+from amaxon.layout.canvas import Canvas
+from amaxon.layout.geometry import Rect, distance
+from amaxon.layout.maze import (SPACING, Access, Index, Router, Terminal,
+                                accesses)
+from amaxon.layout.ring import draw_ring
+from amaxon.netlist import NetlistError, read_netlist
+
+CASES = Path(__file__).parent / "cases" / "netlists"
+
+
+# ------------------------------------------------------------------------------
+# Instances in the netlist
+# ------------------------------------------------------------------------------
+
+def test_instances_map_ports_to_nets():
+    top = read_netlist(CASES / "tiles.spice")
+    assert top.name == "tiles"
+    assert list(top.instances) == ["xt", "xl", "xr", "xs"]
+    assert top.instance("xl").cell == "tile"
+    assert top.instance("xl").nets == {"P": "P", "Q": "N", "VSS": "VSS"}
+    assert "N" in top.nets()
+    assert not top.devices
+
+
+def test_instance_with_a_port_missing(tmp_path):
+    path = tmp_path / "short.spice"
+    path.write_text(".subckt top A\nx1 A tile\n.ends\n"
+                    ".subckt tile P Q\n"
+                    "XM1 P Q P P sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42\n"
+                    ".ends\n")
+    with pytest.raises(NetlistError, match="x1 has 1 nets, tile has 2 ports"):
+        read_netlist(path)
+
+
+# ------------------------------------------------------------------------------
+# Built cells
+# ------------------------------------------------------------------------------
+
+CHILD = """magic
+tech sky130A
+magscale 1 2
+<< metal1 >>
+rect 0 0 400 52
+<< via1 >>
+rect 300 0 352 52
+<< metal2 >>
+rect 300 -200 352 0
+rect 300 52 352 60
+rect 1000 1000 1100 1100
+<< labels >>
+rlabel metal1 0 0 400 52 0 A
+port 1 nsew
+<< end >>
+"""
+
+PARENT = """magic
+tech sky130A
+magscale 1 2
+use child  c1
+timestamp 0
+transform -1 0 1000 0 1 200
+box 0 -200 1100 1100
+<< end >>
+"""
+
+
+@pytest.fixture
+def parent(tmp_path):
+    (tmp_path / "child.mag").write_text(CHILD)
+    (tmp_path / "parent.mag").write_text(PARENT)
+    return tmp_path
+
+
+def test_uses_are_flattened_with_their_transform(parent):
+    child = read_cell(parent, "child")
+    assert child.box == Rect(0, -1000, 5500, 5500)
+    assert child.port("A").rect == Rect(0, 0, 2000, 260)
+
+    # Mirrored, then moved by (5000, 1000) nm
+    shapes = flatten(parent, "parent", {})
+    assert shapes["metal1"] == [Rect(3000, 1000, 5000, 1260)]
+    assert Rect(-500, 6000, 0, 6500) in shapes["metal2"]
+
+
+def test_net_follows_vias_and_touching_metal(parent):
+    child = read_cell(parent, "child")
+    net = child.net("A")
+    assert ("via1", Rect(1500, 0, 1760, 260)) in net
+    assert ("metal2", Rect(1500, -1000, 1760, 0)) in net
+    assert ("metal2", Rect(5000, 5000, 5500, 5500)) not in net
+
+
+def test_placement_mirrors_ports_and_shapes(parent):
+    child = read_cell(parent, "child")
+    placed = Placement(child, "c1", 1000, 200, "h")
+    assert placed.port("A").rect == Rect(-1000, 200, 1000, 460)
+    assert placed.box == Rect(-4500, -800, 1000, 5700)
+    with pytest.raises(LayoutError, match="no orientation"):
+        Placement(child, "c2", 0, 0, "45")
+
+
+def test_cell_without_ports(tmp_path):
+    (tmp_path / "bare.mag").write_text(CHILD.split("<< labels >>")[0])
+    with pytest.raises(LayoutError, match="no port labels"):
+        read_cell(tmp_path, "bare")
+
+
+# ------------------------------------------------------------------------------
+# Router
+# ------------------------------------------------------------------------------
+
+AREA = Rect(0, 0, 20000, 12000)
+
+
+def pad_terminal(router, name, i, j):
+    x, y = router.grid.x(i), router.grid.y(j)
+    shapes = (("metal3", Rect.around(x, y, 500, 500)),
+              ("via3",   Rect.around(x, y, 320, 320)),
+              ("metal4", Rect.around(x, y, 500, 500)))
+    return Terminal(name, [Access((i, j), shapes)])
+
+
+def gap(first, second):
+    dx, dy = distance(first, second)
+    return max(dx, dy)
+
+
+def test_route_goes_round_an_obstacle():
+    wall = Rect(9000, 0, 10000, 9000)
+    router = Router(AREA, [("metal3", wall), ("metal4", wall)])
+    routed = router.route("A", "signal", [pad_terminal(router, "a", 2, 2),
+                                          pad_terminal(router, "b", 22, 2)])
+    assert set(routed.used) == {"a", "b"}
+    for layer, rect in routed.shapes:
+        if layer in ("metal3", "metal4"):
+            assert gap(rect, wall) >= SPACING[layer]
+
+
+def test_walled_off_terminal_has_no_path():
+    wall = Rect(9000, 0, 10000, 12000)
+    router = Router(AREA, [("metal3", wall), ("metal4", wall)])
+    with pytest.raises(LayoutError, match="A: no path to b"):
+        router.route("A", "signal", [pad_terminal(router, "a", 2, 2),
+                                     pad_terminal(router, "b", 22, 2)])
+
+
+def test_crossing_nets_keep_their_spacing():
+    router = Router(AREA, [])
+    first = router.route("A", "signal", [pad_terminal(router, "a", 1, 7),
+                                         pad_terminal(router, "b", 23, 7)])
+    second = router.route("B", "signal", [pad_terminal(router, "c", 12, 1),
+                                          pad_terminal(router, "d", 12, 13)])
+    for layer, rect in first.shapes:
+        for other_layer, other in second.shapes:
+            if layer == other_layer and layer in ("metal3", "metal4"):
+                assert gap(rect, other) >= SPACING[layer]
+
+
+def test_stacks_keep_clear_of_other_metal2():
+    router = Router(AREA, [])
+    track = Rect(2000, 5000, 12000, 5260)
+    neighbour = Rect(6000, 5500, 6260, 5820)
+    found = accesses(router, Index([("metal2", neighbour)]), track,
+                     [("metal1", track)])
+    assert found
+    for access in found:
+        via = access.shapes[0][1]
+        assert track.x0 + 120 <= via.x0 and via.x1 <= track.x1 - 120
+        for layer, rect in access.shapes:
+            if layer in ("via1", "metal2"):
+                dx, dy = distance(rect, neighbour)
+                assert dx * dx + dy * dy >= SPACING["metal2"] ** 2
+
+
+# ------------------------------------------------------------------------------
+# Assembly
+# ------------------------------------------------------------------------------
+
+def tile_box():
+    return BuiltCell("tile", Rect(-1000, -1000, 19000, 9000), {}, {})
+
+
+def test_columns_abut_under_the_top_cell():
+    tiles = read_netlist(CASES / "tiles.spice")
+    recipe = Assembly(top="xt", columns=(("xl",), ("xr", "xs")), channel=8.0)
+    plan = place(tiles, recipe, {"tile": tile_box()})
+    boxes = {name: placed.box for name, placed in plan.placements.items()}
+    assert boxes == {"xt": Rect(14000, 20000, 34000, 30000),
+                     "xl": Rect(0, 10000, 20000, 20000),
+                     "xr": Rect(28000, 10000, 48000, 20000),
+                     "xs": Rect(28000, 0, 48000, 10000)}
+    assert plan.placements["xl"].orientation == "h"
+    assert plan.channel == Rect(20000, 0, 28000, 20000)
+    assert plan.inner == Rect(0, 0, 48000, 30000)
+
+
+def test_recipe_that_leaves_an_instance_out():
+    tiles = read_netlist(CASES / "tiles.spice")
+    recipe = Assembly(top="xt", columns=(("xl",), ("xr",)))
+    with pytest.raises(LayoutError, match="the recipe places"):
+        place(tiles, recipe, {"tile": tile_box()})
+
+
+def draw_tile(folder):
+    """A tile cell with two port tracks inside its p-tap ring."""
+    canvas = Canvas("tile")
+    ring = draw_ring(canvas, Rect(0, 0, 20000, 10000))
+    for number, (name, rect) in enumerate(
+            (("P", Rect(2000, 3000, 14000, 3260)),
+             ("Q", Rect(4000, 6000, 16000, 6260))), start=1):
+        canvas.paint("metal1", rect)
+        canvas.label(name, "metal1", rect, port=number)
+    canvas.label("VSS", "metal1", ring.left, port=3)
+    magic.run(canvas.tcl() + "\nsave tile", folder / "run", folder,
+              outputs=[folder / "tile.mag"])
+
+
+def test_tiles_are_routed_drc_clean(tmp_path):
+    draw_tile(tmp_path / "build" / "mag")
+    recipe = Assembly(top="xt", columns=(("xl",), ("xr", "xs")), channel=6.0,
+                      bias=("P",))
+    drawing = build("tiles", CASES / "tiles.spice", tmp_path, recipe)
+    assert (tmp_path / "build/gds/tiles.gds").stat().st_size > 0
+    assert drawing.unit == "instances"
+
+    text = (tmp_path / "build/mag/tiles.mag").read_text()
+    labels = re.findall(r"^rlabel (\w+) [-\d ]+ (\S+)\nport (\d+)", text,
+                        re.MULTILINE)
+    assert sorted(labels, key=lambda label: int(label[2])) == [
+        ("metal4", "P", "1"), ("metal4", "Q", "2"), ("metal1", "VSS", "3")]
