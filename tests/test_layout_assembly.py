@@ -242,3 +242,14 @@ def test_tiles_are_routed_drc_clean(tmp_path):
                         re.MULTILINE)
     assert sorted(labels, key=lambda label: int(label[2])) == [
         ("metal4", "P", "1"), ("metal4", "Q", "2"), ("metal1", "VSS", "3")]
+
+
+def test_stacks_reuse_a_cell_via_or_stay_off_it():
+    router = Router(AREA, [])
+    track = Rect(2000, 5000, 12000, 5260)
+    via = Rect(6130, 5000, 6390, 5260)
+    own = [("metal1", track), ("via1", via)]
+    found = accesses(router, Index(own), track, own)
+    vias = [access.shapes[0][1] for access in found]
+    assert via in vias
+    assert all(other == via or not other.touches(via) for other in vias)

@@ -436,12 +436,15 @@ class Router:
 # ------------------------------------------------------------------------------
 
 class Index:
-    """Cell shapes of the metal2 and metal3 planes, and MIMs, in buckets."""
+    """Cell shapes of the metal2 and metal3 planes, their vias and MIMs,
+    in buckets."""
 
     def __init__(self, shapes):
         self.buckets = {"metal2": defaultdict(list),
                         "metal3": defaultdict(list),
-                        "mimcap": defaultdict(list)}
+                        "mimcap": defaultdict(list),
+                        "via1":   defaultdict(list),
+                        "via2":   defaultdict(list)}
         for layer, rect in shapes:
             for plane, found in self.buckets.items():
                 if layer == plane or layer in PLANES.get(plane, ()):
@@ -449,7 +452,7 @@ class Index:
                         found[key].append(rect)
 
     def near(self, plane, rect, reach=None):
-        grown = rect.grown(SPACING[plane] if reach is None else reach)
+        grown = rect.grown(SPACING.get(plane, 0) if reach is None else reach)
         for key in buckets_of(grown):
             for other in self.buckets[plane].get(key, ()):
                 if grown.overlaps(other):
@@ -476,6 +479,14 @@ class Index:
 
     def stack_clear(self, shapes, own):
         """True when a stack's metal2 and metal3 merge only with its own net."""
+
+        # Magic refuses a via that partly covers one of a subcell
+        for layer, rect in shapes:
+            if layer in ("via1", "via2"):
+                for other in self.near(layer, rect, 1):
+                    if other != rect:
+                        return False
+
         for plane, layers in (("metal2", ("via1", "metal2")),
                               ("metal3", ("metal3",))):
             mine = [shape for layer, shape in shapes if layer in layers]
