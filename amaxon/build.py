@@ -51,7 +51,8 @@ def read_drc(path):
 def build(cell, netlist=None, root=".", recipe=None):
     """Write build/mag/CELL.mag, its device cells and build/gds/CELL.gds.
 
-    recipe defaults to the one in amaxon/cells/CELL.py.
+    recipe defaults to the one in amaxon/cells/CELL.py. An Assembly
+    recipe places cells already saved in build/mag instead of devices.
     """
     root = Path(root).resolve()
     netlist = Path(netlist) if netlist else root / "build/xschem" / f"{cell}.spice"
