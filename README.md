@@ -55,6 +55,13 @@ means that every check that failed is listed in `signoff/pending`, which holds
 the open items of the project with a reason for each. The report of a run is
 written to `build/signoff/pulse_ring/report.json`.
 
+The startup testbench is not part of `signoff run`. One transient of the
+extracted ring from the supply ramp to 45 rotations takes about 17 minutes on
+one core at tt, so the three corners and 30 mismatch samples that its rows
+need take hours. `make startup` runs them through `signoff sim` with the
+configuration `signoff/startup.toml`, and its rows stay in `signoff/pending`
+with the figures of the last such run.
+
 ## 5 Repository
 
 The repository is laid out as shown below.
