@@ -52,8 +52,8 @@ RING_COUNT   = 30          # rotations of SENSE in the steady-state run
 RING_STOP    = 20e-3       # s, longest steady-state run
 RING_STEP    = 1e-6
 RAMP_UP      = 100e-6      # s, supply ramp of the ring
-WINDOW_COUNT = 3           # periods in each settling window
-SETTLE_LIMIT = 5e-3        # V, move of a mean between two windows
+WINDOW_COUNT = 7           # periods in each settling window
+SETTLE_LIMIT = 10e-3       # V, move of a mean between two windows
 TRIAL_COUNT  = 5           # rotations of a VSINGLE trial
 TRIAL_PASS   = 4           # whole rotations that a trial must carry
 TRIAL_STEPS  = 5           # bisection steps of VSINGLE
@@ -439,9 +439,15 @@ wrdata ring.txt {" ".join(f"v(out{number})" for number in range(1, 7))} v(xring.
     if window is None:
         return None
     inside = time >= window.start
-    return {name: settled_window(time[inside], data[inside, column],
-                                 window.period, WINDOW_COUNT, SETTLE_LIMIT)
-            for name, column in (("vb", 7), ("vb1", 8), ("vint", 9))}
+    found = {name: settled_window(time[inside], data[inside, column],
+                                  window.period, WINDOW_COUNT, SETTLE_LIMIT)
+             for name, column in (("vb", 7), ("vb1", 8), ("vint", 9))}
+
+    # Spread of VB's mean from one rotation to the next
+    means = [data[(time > stop - window.period) & (time <= stop), 7].mean()
+             for stop in time[-1] - window.period * np.arange(2 * WINDOW_COUNT)]
+    found["wander"] = max(means) - min(means)
+    return found
 
 
 def carries_one_spike(netlist, rails, vb, td):
@@ -535,6 +541,7 @@ def bias_figures(netlist, neuron, self_firing):
               file=sys.stderr)
         return
     vb_b, ripple = train["vb"]
+    print(f"vb_wander_mv = {train['wander'] * 1e3:.2f}")
     vb1_b, _ = train["vb1"]
     vint_b, vint_ripple = train["vint"]
     print(f"vint_b_v = {vint_b:.4f}")
