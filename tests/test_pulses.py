@@ -291,6 +291,23 @@ def test_sense_span_covers_whole_rotations(run):
     assert last - first == pytest.approx(rotations * PERIOD, abs=1e-9)
 
 
+@pytest.mark.parametrize("lead, passes", [(0.5e-6, True), (0.49 * TD, True),
+                                          (0.51 * TD, False)])
+def test_sense_leading_its_neuron(lead, passes):
+    # SENSE's own buffer can switch before OUT6's, whose pin load is larger
+    columns = clean_waves()
+    columns["sense"] = np.interp(columns["time"], columns["time"] - DELAY - lead,
+                                 columns["sense"])
+    edges = [rising_edges(columns["time"], columns[name], LEVEL) for name in OUTPUTS]
+    window = single_pulse_window(edges, columns["time"][-1])
+    if passes:
+        first, _, _ = sense_span(columns["time"], columns["sense"], window, LEVEL, 6)
+        assert first == pytest.approx(FIRST + 5 * TD - lead, abs=STEP / 4)
+    else:
+        with pytest.raises(MeasureError, match="SENSE"):
+            sense_span(columns["time"], columns["sense"], window, LEVEL, 6)
+
+
 def test_sense_that_copies_another_neuron_fails(run):
     columns, window = run
     with pytest.raises(MeasureError, match="SENSE"):

@@ -307,16 +307,16 @@ def settle_rotations(window, ramp_end):
 def sense_span(time, sense, window, level, neuron):
     """(first, last, rotations) of the SENSE rising edges in the window.
 
-    SENSE copies the spike of one neuron, so each of its rising edges must
-    follow an edge of that neuron by less than half a stage delay.
+    SENSE copies the spike of one neuron through a buffer of its own, beside
+    the one that drives OUT, so each of its rising edges must lie within half
+    a stage delay of an edge of that neuron, before or after it.
     """
     time, sense = _trace(time, sense)
     found = rising_edges(time, sense, level)
     limit = window.stage_delay / 2
-    found = found[(found >= window.start) & (found <= window.stop + limit)]
+    found = found[(found >= window.start - limit) & (found <= window.stop + limit)]
     expected = window.times[window.neurons == neuron]
-    if found.size != expected.size or \
-            np.any((found < expected) | (found > expected + limit)):
+    if found.size != expected.size or np.any(np.abs(found - expected) >= limit):
         raise MeasureError(f"SENSE has {found.size} rising edges in the window, "
                            f"which do not follow the {expected.size} of "
                            f"neuron {neuron}")
