@@ -475,9 +475,14 @@ wrdata single.txt {" ".join(f"v(out{number})" for number in range(1, 7))}
              for number in range(1, 7)]
     if any(edge < START for found in edges for edge in found):
         return False
-    window = single_pulse_window(edges, time[-1], rotations=TRIAL_PASS)
-    return window is not None and window.neurons[0] == 1 \
-        and window.times[0] == min(found[0] for found in edges if len(found))
+    # Every edge in ring order from neuron 1, and the last rotations even;
+    # the first rotation runs faster, because the neurons start at rest
+    order = [neuron for _, neuron in
+             sorted((edge, neuron) for neuron, found in enumerate(edges, start=1)
+                    for edge in found)]
+    if order != [index % 6 + 1 for index in range(len(order))]:
+        return False
+    return single_pulse_window(edges, time[-1], rotations=TRIAL_PASS) is not None
 
 
 def single_spike_level(netlist, rails, low, high, td):
