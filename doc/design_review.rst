@@ -950,18 +950,13 @@ state after the changes of section 7 are listed below.
      - The seed window cannot open. VSEED lies 40 mV to 58 mV below VSINGLE
        against four sigma of about 155 mV, and DB must be negative.
      - critical
-     - open: ``seed_offset_b`` stays pending. The neuron's firing-point
-       mismatch has to fall first, and plan risk 6 applies. A neuron with its
-       trip devices split into separate units (MLIM1 as three strings of
-       three, MD1, MLIM2 and the spike buffer's limiters) gave a sigma of
+     - changed: the neuron with its trip devices split into separate
+       units (MLIM1 as three strings of three, MD1, MLIM2 and the spike
+       buffer's limiters) is merged, and the replica copies it. Sigma is
        12.1, 9.8 and 13.3 mV at tt, ss_cold and ff_hot (30 samples each, two
-       neurons on one bias) and met every neuron row and ``seed_offset_b``
-       (DB at most 50.2 mV against 71.9 mV). With the replica copying it, the
-       extracted ``ring_bias`` oscillated at about 155 kHz (VREP 14 mV, the
-       replica's spike node 1 V peak to peak at tt), and the transfer
-       testbench's VINT ramp then took 20 minutes. A halved OTA tail with
-       1.6 pF more on the OTA output held the extracted loop still at three
-       corners. That change is not merged, for want of time to sign it off
+       neurons on one bias), so ``seed_offset_b`` allows 71.9 mV. The ring's
+       own mismatch runs (section 9) show that the stage delays spread more
+       than this sigma explains
    * - B10
      - Found after the review: the replica loop of the extracted cell as
        merged also oscillates with SENSE low, VREP 6.2 mV and 9.2 mV peak to
@@ -969,8 +964,9 @@ state after the changes of section 7 are listed below.
        VINT held at 0.3 V. The schematic is still. The figures of section 7
        are averages over it, and no row or testbench figure catches it.
      - critical
-     - open: the fix above (OTA tail halved and about 2.6 pF on the OTA
-       output) needs a second MIM slot for CR and a sign-off run
+     - fixed: CR is three 28 um MIM units (4.7 pF) in the MIM grid, and CB
+       gave up one unit. Phase margin 56, 86 and 58 degrees on the schematic,
+       and the extracted cell holds VREP still at three corners (section 9)
    * - B3
      - Unit mirrors in the steering and seed paths spread the lowest VB over
        159 mV to 884 mV below firing, past one packet's reach in 13 of 30 tt

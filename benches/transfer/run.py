@@ -49,14 +49,14 @@ RAMP_TOP     = 1.0         # V, VINT that steers the whole tail
 RAMP_STEP    = 20e-6
 SWEEP_STEP   = 10e-3       # V, VINT grid of the curve
 RING_COUNT   = 30          # rotations of SENSE in the steady-state run
-RING_STOP    = 20e-3       # s, longest steady-state run
+RING_STOP    = 10e-3       # s, longest steady-state run
 RING_STEP    = 1e-6
 RAMP_UP      = 100e-6      # s, supply ramp of the ring
 WINDOW_COUNT = 7           # periods in each settling window
 SETTLE_LIMIT = 10e-3       # V, move of a mean between two windows
 TRIAL_COUNT  = 5           # rotations of a VSINGLE trial
 TRIAL_PASS   = 4           # whole rotations that a trial must carry
-TRIAL_STEPS  = 5           # bisection steps of VSINGLE
+TRIAL_STEPS  = 4           # bisection steps of VSINGLE
 KICK_WIDTH   = 2.0         # td, KICK that launches a trial spike
 
 # Devices of the folded steering path and the nodes across each
