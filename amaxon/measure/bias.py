@@ -2,36 +2,9 @@
 # bias.py    Bias-network figures from sweeps and pulse trains
 # ==============================================================================
 
-import math
-
 import numpy as np
 
-from amaxon.measure import MeasureError
-
-
-def _waves(*arrays):
-    try:
-        waves = [np.asarray(array, dtype=float) for array in arrays]
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"not a numeric wave ({error})") from None
-    shape = waves[0].shape
-    if waves[0].ndim != 1 or waves[0].size < 2 or \
-            any(wave.shape != shape for wave in waves):
-        raise MeasureError("waves must be one-dimensional, of equal length "
-                           "and at least 2 points")
-    if not all(np.isfinite(wave).all() for wave in waves):
-        raise MeasureError("a wave holds a value that is not finite")
-    return waves
-
-
-def _number(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite: {value}")
-    return value
+from amaxon.measure import MeasureError, number, waves
 
 
 # ------------------------------------------------------------------------------
@@ -44,9 +17,9 @@ def settled_window(time, wave, period, count, tolerance):
     The mean over the count periods before must lie within tolerance of
     it, or the wave has not settled and no figure is given.
     """
-    time, wave = _waves(time, wave)
-    period = _number(period, "period")
-    tolerance = _number(tolerance, "tolerance")
+    time, wave = waves(time, wave)
+    period = number(period, "period")
+    tolerance = number(tolerance, "tolerance")
     if period <= 0 or tolerance < 0:
         raise MeasureError("period must be positive and tolerance not negative")
     if int(count) != count or count < 1:
@@ -87,8 +60,8 @@ def value_at_fall(sweep, wave, level, other):
     self-firing point as the integrator voltage (sweep) rises, and other
     is the ordinary rest level there.
     """
-    sweep, wave, other = _waves(sweep, wave, other)
-    level = _number(level, "level")
+    sweep, wave, other = waves(sweep, wave, other)
+    level = number(level, "level")
     order = np.argsort(sweep, kind="stable")
     sweep, wave, other = sweep[order], wave[order], other[order]
 
@@ -108,6 +81,6 @@ def least_headroom(voltages):
     """(name, volts) of the device with the least voltage across it."""
     if not voltages:
         raise MeasureError("no device voltages given")
-    named = [(name, abs(_number(value, f"voltage of {name}")))
+    named = [(name, abs(number(value, f"voltage of {name}")))
              for name, value in voltages.items()]
     return min(named, key=lambda item: item[1])

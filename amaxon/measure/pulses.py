@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from amaxon.measure import MeasureError
+from amaxon.measure import MeasureError, number, waves
 
 MIN_ROTATIONS = 10        # whole rotations in a window
 GAP_LOW       = 0.5       # median stage delays
@@ -22,36 +22,16 @@ FFT_LEAST     = 1024      # points of the resampled record
 FFT_MOST      = 1 << 16
 
 
-def _number(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite: {value}")
-    return value
-
-
-def _trace(time, *waves):
-    try:
-        arrays = [np.asarray(array, dtype=float) for array in (time, *waves)]
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"not a numeric wave ({error})") from None
-    shape = arrays[0].shape
-    if arrays[0].ndim != 1 or arrays[0].size < 2 or \
-            any(array.shape != shape for array in arrays):
-        raise MeasureError("waves must be one-dimensional, of equal length "
-                           "and at least 2 points")
-    if not all(np.isfinite(array).all() for array in arrays):
-        raise MeasureError("a wave holds a value that is not finite")
+def _trace(time, *others):
+    arrays = waves(time, *others)
     if np.any(np.diff(arrays[0]) <= 0):
         raise MeasureError("time must rise strictly")
     return arrays
 
 
 def _span(time, start, stop):
-    start = _number(start, "start")
-    stop = _number(stop, "stop")
+    start = number(start, "start")
+    stop = number(stop, "stop")
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"span {start:.6g} s to {stop:.6g} s is not an "
                            f"increasing pair inside the run ({time[0]:.6g} s "
@@ -153,7 +133,7 @@ def _interpolate(time, wave, level, index):
 def rising_edges(time, wave, level):
     """Times at which wave rises through level, interpolated."""
     time, wave = _trace(time, wave)
-    level = _number(level, "level")
+    level = number(level, "level")
     below = wave < level
     return _interpolate(time, wave, level, np.flatnonzero(below[:-1] & ~below[1:]))
 
@@ -161,7 +141,7 @@ def rising_edges(time, wave, level):
 def falling_edges(time, wave, level):
     """Times at which wave falls through level, interpolated."""
     time, wave = _trace(time, wave)
-    level = _number(level, "level")
+    level = number(level, "level")
     below = wave < level
     return _interpolate(time, wave, level, np.flatnonzero(~below[:-1] & below[1:]))
 
@@ -227,7 +207,7 @@ def single_pulse_window(edges, end, rotations=MIN_ROTATIONS):
     at the end of the run.
     """
     times, neurons, size = _merge(edges)
-    end = _number(end, "end")
+    end = number(end, "end")
     if times.size and end < times[-1]:
         raise MeasureError(f"run ends at {end:.6g} s, before its last edge "
                            f"at {times[-1]:.6g} s")
@@ -296,7 +276,7 @@ def single_pulse_window(edges, end, rotations=MIN_ROTATIONS):
 
 def settle_rotations(window, ramp_end):
     """Whole median periods from ramp_end to the window start, at least 0."""
-    ramp_end = _number(ramp_end, "ramp end")
+    ramp_end = number(ramp_end, "ramp end")
     return max(0, math.floor((window.start - ramp_end) / window.period))
 
 
