@@ -995,19 +995,386 @@ state after the changes of section 7 are listed below.
      - At ff_hot B lay 17 mV below the gain region and 39 mV below the
        self-firing point.
      - major
-     - fixed: B now lies 273 mV below firing at ff_hot, 73 mV below the
-       self-firing point
+     - changed: with the pulse train B lay 273 mV below firing at ff_hot.
+       The ring's own run at ff_hot lost its spike before B was reached
+       (section 9, finding P4)
    * - B7
      - The network draws 515 nA to 695 nA, against 290 nA in the budget.
      - major
-     - open: 504, 340 and 682 nA at A. With six neurons the ring is about
-       1.7 uA at ff_hot by estimate, against the 2.0 uA row
+     - open: the network draws 479, 344 and 636 nA at A, and the whole ring
+       1.14 uA at tt and 1.63 uA at ff_hot in single-pulse mode, inside the
+       2.0 uA row (section 9); ss_cold reached no single-pulse mode
    * - B8
      - The replica was checked only when unloaded, and at ss_cold it missed
        by about 9 mV at B.
      - minor
-     - fixed: the testbench prints the error at B, 3.9 mV at ss_cold and 3.1 mV at ff_hot
+     - fixed: the testbench prints the error at B, 0.03 mV at tt and
+       1.60 mV at ss_cold with B from the ring's own run
    * - B9
      - VB takes about 5 rotations after power-up to settle at ss_cold.
      - minor
-     - open: counts against ``single_pulse_startup``, which needs the ring
+     - open: the ring's own run at ss_cold lost its spike after about 32
+       rotations (section 9, finding P2)
+
+
+--------------------------------------------
+9  Ring
+--------------------------------------------
+
+``pulse_ring`` holds six ``neuron`` cells and one ``ring_bias``. Each neuron's
+synapse is driven by the SENSE buffer of the neuron before it, so every spike
+node carries the same load, and neuron 6's SENSE also drives the divider.
+Neuron 1 takes VB1 and KICK, and the others take VB and tie KICK to VSS. The
+layout places ``ring_bias`` across the top and the neurons in two columns of
+three below it, with the signal wiring in the channel between the columns and
+a p-tap guard ring on VSS around the whole. It measures 161.06 um by
+298.19 um (48,026 um2), and LVS matches 414 devices and the ten pins.
+
+The changes made while the ring was assembled and measured are listed below.
+Extracted runs are ``signoff sim`` of the startup testbench on the build of
+commit 8647acb, at tt, ss_cold and ff_hot in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 34 18
+
+   * - Change
+     - Plan
+     - Measured
+     - Run
+   * - CR on the replica OTA's output is three 28 um MIM units (4.7 pF), and
+       CB on VB is seven units (11.1 pF)
+     - not specified
+     - with CR at 0.97 pF the loop crossed unity at 543 kHz with no phase
+       margin (finding B10). With 4.7 pF it crosses at 175, 25 and 168 kHz
+       with 56, 86 and 58 degrees, and the extracted cell holds VREP still
+       with VINT at 0.3 V (0.55, 0.0 and 0.03 mV peak to peak; ss_cold still
+       slewing at 1.5 ms). VREP now reaches 0.8 V 0.90, 1.09 and 0.75 ms
+       after the supply ramp starts, limited by the 10 nA tail into CR
+     - schematic AC loop break at AF's gate, extracted transient of
+       ``ring_bias``
+   * - The neuron's trip devices are split into separate units, and the
+       replica copies them
+     - one device each
+     - firing-point sigma 12.1, 9.8 and 13.3 mV between two neurons on one
+       bias (30 samples each), against 31.6 mV at tt before
+     - schematic mismatch runs of two neurons
+   * - The startup testbench runs outside CI (``make startup``,
+       ``signoff/startup.toml``)
+     - 33 runs of about 33 s in CI
+     - one extracted run to 45 rotations takes 16.5 minutes on one core at
+       tt. ngspice needs about 600 Newton iterations for each spike edge,
+       and options (reltol 3e-3, abstol 1e-10, KLU, gear) saved at most 28 %
+     - extracted startup run at tt; schematic ring over 2.5 ms with each
+       option
+   * - The transfer testbench takes B from a 30-rotation run of the extracted
+       ring, and VSINGLE from six extracted neurons held at one VB
+     - the same
+     - see the figures below
+     - transfer testbench
+
+The startup testbench ramps VDD from 0 V to 3.3 V in 100 us with IBIAS drawn
+from the same source, loads every OUT with 100 fF and stops after 45 rising
+edges of SENSE. Its figures on the extracted ring are listed below. The run
+is ``signoff sim`` of the startup testbench on the build of commit 8647acb
+(tt, ss_cold and ff_hot); the settling and FFT figures at tt come from the
+nominal run of the mismatch set, which is the same simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - rotation rate, mean of the last ten SENSE periods (kHz)
+     - 5.22
+     - 4.80
+     - 5.85
+     - 2 to 20, met
+   * - rotation rate from the FFT of SENSE over the window (kHz)
+     - 5.30
+     - none
+     - 5.92
+     - 2 to 20
+   * - supply current over whole rotations of the window (uA)
+     - 1.14
+     - none
+     - 1.63
+     - at most 2.0
+   * - least spike amplitude of the six outputs (V)
+     - 3.23
+     - none
+     - 3.26
+     - at least 2.5
+   * - rotations from the ramp's end to single-pulse mode
+     - 13
+     - none
+     - 11
+     - at most 30
+   * - spike width of OUT1 to OUT6 (us)
+     - 48.1 to 49.3
+     - none
+     - 40.3 to 42.1
+     -
+
+The transfer testbench now takes B from its own 30-rotation run of the
+extracted ring and averages over the last seven rotations. Its figures at B
+are listed below (``signoff sim`` of the transfer testbench on commit
+f62dcf3, whose ring run could last 20 ms). At ff_hot four neurons fired at
+one instant 3.9 ms into the run, the spike was lost, and no B was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - VB at B (V), and below the firing point (mV)
+     - 0.750, 182
+     - 0.835, 155
+     - none
+     -
+   * - VB peak to peak over seven rotations (mV)
+     - 34.5
+     - 16.6
+     - none
+     - at most 20
+   * - spread of VB's mean from one rotation to the next (mV)
+     - 19.9
+     - 7.7
+     - none
+     -
+   * - seed offset DB (mV)
+     - 51.3
+     - 69.3
+     - none
+     - at most 71.9
+   * - gain at B
+     - 0.403
+     - 0.108
+     - none
+     - below 1
+   * - VSEED (V)
+     - 0.745
+     - 0.843
+     - none
+     -
+   * - VSINGLE, the highest VB at which six neurons carry one kicked spike
+       (V), from the CI run of commit af56f57
+     - 0.863
+     - 0.913
+     - none
+     -
+   * - VSINGLE less VSEED (mV), against four times the largest sigma, 53 mV
+     - 118
+     - 70
+     - none
+     -
+
+The findings of these runs, where they differ from the plan, are listed
+below with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - State
+   * - P1
+     - One startup run of the extracted ring takes 16.5 minutes on one core
+       at tt, against the plan's 33 s, so the 33 runs of the startup rows
+       would take about 4.5 hours on two cores. About 600 Newton iterations
+       are spent on each spike edge.
+     - critical
+     - open: the startup testbench runs outside CI (``make startup``), and
+       its rows stay pending with the figures of the last run. The transfer
+       testbench's ring run of 30 rotations stays in CI
+   * - P2
+     - At ss_cold the ring carried one spike from 1.9 ms for about 32
+       rotations and then lost it. The seed fired once more at 8.44 ms and
+       not again up to 22.5 ms, so the ring did not restart.
+     - critical
+     - open: ``single_pulse_startup_corners`` is not met. VB at B lies only
+       155 mV below firing at ss_cold, and VSEED (0.843 V) lies above VB at
+       B (0.835 V)
+   * - P3
+     - Mismatch breaks the single-pulse definition. Of the 30 samples at tt
+       (``signoff sim`` of the startup testbench on the build of commit
+       8647acb, seeds 1 to 30, figures from the committed post script run
+       again over each finished run's waveforms), 12 settled within 30
+       rotations (9 to 19, median 13), sample 19 settled after 42, 10 reached
+       no single-pulse window, and 7 had not finished when this was written,
+       six of them with SENSE stopped for more than an hour. The failures
+       show a stage gap held at 1.51 to 1.64 median stage delays (samples 2
+       before it settled, and 3), the seed firing 0.4 median stage delays
+       after neuron 6 (sample 1), and rings that burst and die.
+     - critical
+     - open: ``single_pulse_startup`` is not met. The firing-point sigma of
+       13 mV does not explain the spread of the stage delays; the synapse
+       source MSYN is one W 0.42 um, L 4 um device at 5 nA, whose current
+       mismatch is the likely cause (not measured yet)
+   * - P4
+     - A neuron half-way through its packet fires at once when the neuron two
+       places before it ends its spike: on the schematic at tt, gaps of 0.49
+       and 0.43 median stage delays at 8.36 ms and 8.82 ms. At every such
+       instant the spike node of the neuron being charged jumps (from 0.1 V
+       to 1.7 V within 1.5 us at 8.18 ms, while NB dipped 1.4 mV), and when
+       the jump meets a membrane close enough to its trip the neuron fires.
+       2 pF from PB to VDD (PB ripple from 10 mV to
+       1.7 mV) and 1.6 pF from NB to VSS did not remove such firings. In the
+       transfer testbench's run at ff_hot four neurons fired at one instant,
+       while the startup deck's run of the same circuit stayed clean, so the
+       outcome of one run depends on the simulator's time steps.
+     - critical
+     - open: most likely numerical (finding C5). The ff_hot ring run of the
+       transfer testbench, repeated with reltol 1e-4, gear and a largest step
+       of 0.5 us, counted 26 rotations of SENSE by 5.5 ms, past the instant at
+       3.9 ms where the run at the default settings lost its spike. Its
+       waveforms were not written, because the copied deck still ended its
+       loop at 20 ms, so its edges were not checked against the definition.
+       The committed testbenches still run at the default settings
+   * - P5
+     - The dc-level loop rings: the mean of VB moves by 19.9 mV from one
+       rotation to the next at tt, and VB spans 34.5 mV over seven rotations
+       against the 20 mV of ``vb_ripple``.
+     - major
+     - open: ``vb_ripple`` is pending
+   * - P6
+     - The replica OTA slews CR at its 10 nA tail after power-up, so VREP
+       reaches 0.8 V 0.75 ms to 1.09 ms after the ramp starts, and the ring
+       first fires at 1.2 ms to 1.9 ms. This wait counts in the settling
+       figure.
+     - minor
+     - open: a precharge of the OTA output was tried on the schematic and
+       not kept
+   * - P7
+     - The SENSE net of neuron 6 climbs to ``ring_bias``'s pin and carries
+       about 52 fF of wiring, against 10 fF to 23 fF on SENSE1 to SENSE5.
+     - minor
+     - open: not measured against the other stages
+   * - P8
+     - The ring exceeds the area row (48,026 um2 against 40,000 um2).
+     - major
+     - open: ``area`` is pending. ``ring_bias`` takes 30,783 um2
+   * - P9
+     - With every OUT loaded by 200 fF instead of 100 fF, the extracted ring
+       at tt rotates at 5.237 kHz against 5.219 kHz, with spike widths of
+       47.9 us to 48.9 us against 48.1 us to 49.3 us, and settles after 12
+       rotations against 13 (finding R1 of the plan review).
+     - minor
+     - closed: the OUT load does not move the ring's timing
+
+
+--------------------------------------------
+10  Review of the ring
+--------------------------------------------
+
+One reviewer with no part in the ring was given the specification, the plan,
+the schematic netlists of the three cells and the measured figures of
+section 9, and ran schematic checks of its own at three corners (loop gain
+with the old and new CR, VREP start-up, DC maps of the network, the
+neuron's transfer and reach, rail dips on ideal rails, solver settings on a
+three-neuron chain and the tt ring to 4.5 ms, and the ss_cold ring from a
+fully steered silent state to 5.5 ms). It ran nothing on an extracted
+netlist, no mismatch and no supply other than 3.3 V. The findings and their
+state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - State
+   * - C1
+     - The loop's 180 degree point is set by the replica's internal nodes
+       (534 kHz on the schematic with either CR), and the extracted cell
+       oscillated at 155 kHz, below the new crossover of 172 kHz to 177 kHz
+       at tt and ff_hot. 20 fF more on each of nine high-impedance nodes
+       leaves about 10 degrees and 1.8 dB. A still VREP with nothing driving
+       it does not show margin.
+     - major
+     - open: the loop gain of the extracted cell is not measured. A nulling
+       resistor of 200 kOhm in series with CR took the modelled margin from
+       10 to 39 degrees
+   * - C2
+     - The slow start of VREP takes about 7 of the 13 settling rotations at
+       tt and about 9 at ss_cold.
+     - major
+     - open: one CR unit to VDD brought VREP to 0.8 V within 0.27 ms to
+       0.49 ms in the reviewer's check, but the MIM grid shares one bottom
+       plate on VSS, so the unit needs a place outside the grid
+   * - C3
+     - At full steering VB falls 352, 371 and 340 mV below VREP, against one
+       packet's reach of 390 mV to 400 mV, 380 mV to 390 mV and 370 mV to
+       380 mV (0.89, 0.96 and 0.91 of it, against the plan's 0.85), and in
+       the ring each packet starts 75 mV to 100 mV below VB. A VINT swing
+       above about 0.5 V at ss_cold loses the spike.
+     - major
+     - open: ITAIL RSH is not reduced yet (finding P2)
+   * - C4
+     - The seed's failure to restart at ss_cold was not reproduced on the
+       schematic, where the seed fired at VREP + 42 mV and the ring returned
+       to single-pulse mode. A neuron whose rail lies from about 10 mV below
+       to 30 mV to 45 mV above its trip point rests at the trip, never fires
+       and draws 0.13 uA to 0.42 uA.
+     - major
+     - open: the partly-on window is not measured on the extracted neuron
+   * - C5
+     - A dip of 1.4 mV on NB moves a firing by less than 0.05 us on ideal
+       rails. With reltol 1e-3 the tt ring fired a neuron 0.43 median stage
+       delays after its predecessor (MEM jumped 0.44 V in one 0.81 us step),
+       and with reltol 1e-4 it did not. The early firings of finding P4 are
+       most likely numerical.
+     - major
+     - open: the ring decks still run at the default reltol
+   * - C6
+     - No ring result has been shown to be independent of the solver's
+       settings, so the loss of the spike at ss_cold, the missing restart and
+       the early firings are unproven.
+     - critical
+     - open: a convergence check (one corner again with reltol and the
+       largest step each divided by four, edges within 0.5 %) is not built.
+       At ring runs of 16.5 minutes it does not fit this issue
+   * - C7
+     - Six binding rows are pending in CI, and the plan's CI arithmetic is
+       about 30 times too short. The inject runs and the ``second_spike``
+       faults will be as long.
+     - major
+     - open: no release while the rows are pending; section 5.3 of the plan
+       needs measured times
+   * - C8
+     - B from a 30-rotation run ties the transfer rows to the start-up.
+     - major
+     - open: the testbench prints no figure at B without a single-pulse window
+       of ten rotations, settled over two windows of seven
+   * - C9
+     - Cheaper simulation must keep tight tolerances and the full 45
+       rotations.
+     - minor
+     - open
+   * - C10
+     - CB of seven units raises VB's ripple roughly as 1 / CB.
+     - minor
+     - measured: VB spans 34.5 mV at tt and 16.6 mV at ss_cold in the ring's
+       own run, mostly from the loop's wander (finding P5)
+   * - C11
+     - A neuron resting within 165 mV of its trip draws about 110 nA at
+       ff_hot, against 10 nA to 30 nA below the M2 stage's step.
+     - major
+     - open: ``supply_current`` at ff_hot with mismatch and at 3.6 V is not
+       run
+   * - C12
+     - The replica-to-neuron sigma is not reported, and the sigma behind
+       ``seed_offset_b`` comes from 30 samples (about 13 % standard error).
+     - minor
+     - open
