@@ -1120,6 +1120,16 @@ nominal run of the mismatch set, which is the same simulation.
      - 40.3 to 42.1
      -
 
+The same deck was run again at tt and ss_cold with reltol 1e-4, gear
+integration and a largest step of 0.5 us, which the committed deck now uses.
+At tt the ring settled after 12 rotations at 5.161 kHz (FFT 5.160 kHz),
+1.144 uA, 3.229 V and widths of 48.6 us to 49.5 us. At ss_cold it kept its
+spike to the 45th rotation, settled after 14 rotations at 4.786 kHz (FFT
+4.787 kHz), 0.790 uA, 3.092 V and widths of 54.3 us to 56.0 us. The rate at
+tt moved 1.1 % with the settings, and the loss of the spike at ss_cold is a
+result of the default settings. ff_hot and the mismatch set are not yet run
+with the new settings.
+
 The transfer testbench now takes B from its own 30-rotation run of the
 extracted ring and averages over the last seven rotations. Its figures at B
 are listed below (``signoff sim`` of the transfer testbench on commit
@@ -1202,9 +1212,11 @@ below with their state.
        rotations and then lost it. The seed fired once more at 8.44 ms and
        not again up to 22.5 ms, so the ring did not restart.
      - critical
-     - open: ``single_pulse_startup_corners`` is not met. VB at B lies only
-       155 mV below firing at ss_cold, and VSEED (0.843 V) lies above VB at
-       B (0.835 V)
+     - changed: with reltol 1e-4 and gear the ring kept its spike at
+       ss_cold and settled after 14 rotations, so the loss came from the
+       solver's default settings. The deck now uses the tight settings.
+       VB at B still lies only 155 mV below firing at ss_cold in the
+       transfer testbench, which runs at the default settings
    * - P3
      - Mismatch breaks the single-pulse definition. Of the 30 samples at tt
        (``signoff sim`` of the startup testbench on the build of commit
@@ -1342,9 +1354,12 @@ state are listed below.
        settings, so the loss of the spike at ss_cold, the missing restart and
        the early firings are unproven.
      - critical
-     - open: a convergence check (one corner again with reltol and the
-       largest step each divided by four, edges within 0.5 %) is not built.
-       At ring runs of 16.5 minutes it does not fit this issue
+     - changed: the startup deck runs at reltol 1e-4 with gear and a 0.5 us
+       largest step, under which tt and ss_cold settled (section 9). The tt
+       rate moved 1.1 % between the two settings. The transfer testbench's
+       ring run and the VSINGLE trials still run at the default settings, and
+       a convergence check (one corner with reltol and the largest step each
+       divided by four, edges within 0.5 %) is not built
    * - C7
      - Six binding rows are pending in CI, and the plan's CI arithmetic is
        about 30 times too short. The inject runs and the ``second_spike``

@@ -20,6 +20,11 @@ cout4 out4 0 100f
 cout5 out5 0 100f
 cout6 out6 0 100f
 
+* The ring's regenerative edges need a tight tolerance: at the default reltol
+* of 1e-3 neurons fired early and the spike was lost at ss_cold, and neither
+* happened at 1e-4 with gear integration
+.option reltol=1e-4 method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -32,7 +37,7 @@ let level     = 1.65
 
 * Stop at every SENSE crossing, count the rising ones
 stop when v(xdut.sense) > 1.65
-tran 1u 22.5e-3
+tran 0.5u 22.5e-3
 let high = 1
 while high > 0
   let now = time[length(time) - 1]
