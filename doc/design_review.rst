@@ -1252,7 +1252,8 @@ below with their state.
        3.9 ms where the run at the default settings lost its spike. Its
        waveforms were not written, because the copied deck still ended its
        loop at 20 ms, so its edges were not checked against the definition.
-       The committed testbenches still run at the default settings
+       The startup deck now runs at the tight settings, and the transfer
+       testbench still at the default ones
    * - P5
      - The dc-level loop rings: the mean of VB moves by 19.9 mV from one
        rotation to the next at tt, and VB spans 34.5 mV over seven rotations
@@ -1348,7 +1349,7 @@ state are listed below.
        and with reltol 1e-4 it did not. The early firings of finding P4 are
        most likely numerical.
      - major
-     - open: the ring decks still run at the default reltol
+     - changed for the startup deck, open for the transfer testbench
    * - C6
      - No ring result has been shown to be independent of the solver's
        settings, so the loss of the spike at ss_cold, the missing restart and
