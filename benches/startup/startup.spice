@@ -1,6 +1,6 @@
 * pulse_ring startup testbench
 * ==============================================================================
-* startup.spice    Supply ramp to single-pulse mode, 45 rotations
+* startup.spice    Supply ramp to single-pulse mode, at most 42 rotations
 * ==============================================================================
 
 .param vdd=3.3
@@ -29,37 +29,27 @@ cout6 out6 0 100f
 set wr_singlescale
 set wr_vecnames
 
-* Counts and limits
-let rotations = 0
-let target    = 45
-let tstop     = 22.5e-3
-let level     = 1.65
+* Ring run
+let level  = 1.65
+let step   = 0.5u
+let most   = 42
+let window = 10
 
-* Stop at every SENSE crossing, count the rising ones
-stop when v(xdut.sense) > 1.65
-tran 0.5u 22.5e-3
-let high = 1
-while high > 0
-  let now = time[length(time) - 1]
-  if now >= tstop - 1e-9
-    break
-  end
-  if v(xdut.sense)[length(time) - 1] > level
-    let rotations = rotations + 1
-    if rotations >= target
-      break
-    end
-    delete all
-    stop when v(xdut.sense) < 1.65
-  else
-    delete all
-    stop when v(xdut.sense) > 1.65
-  end
-  resume
-end
+* A ring that stops firing ends at cap, most periods at the least rate of
+* 2 kHz.
+let cap    = most / 2e3
 
-* Rate over the last ten rotations
-if rotations >= 11
+* A copy of this deck with early set to 0 runs to most rotations, as the
+* reference for a run that ended early.
+let early  = 1
+source benches/ring/until_settled.spice
+let timepoints = length(time)
+echo "rotations = $&rotations"
+echo "timepoints = $&timepoints"
+
+* Rate over the last ten rotations, of a ring still firing at the end
+let ended = time[length(time) - 1]
+if (rotations ge 11) and (ended lt cap)
   let last  = rotations
   let first = rotations - 10
   meas tran tfirst when v(xdut.sense)=1.65 rise=$&first

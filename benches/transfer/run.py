@@ -48,9 +48,10 @@ RAMP_TIME    = 40e-3       # s, VINT ramp from 0 V to RAMP_TOP and back
 RAMP_TOP     = 1.0         # V, VINT that steers the whole tail
 RAMP_STEP    = 20e-6
 SWEEP_STEP   = 10e-3       # V, VINT grid of the curve
-RING_COUNT   = 30          # rotations of SENSE in the steady-state run
+RING_COUNT   = 30          # most rotations of SENSE in the steady-state run
 RING_STOP    = 10e-3       # s, longest steady-state run
 RING_STEP    = 1e-6
+RING_RUN     = Path(__file__).resolve().parents[1] / "ring" / "until_settled.spice"
 RAMP_UP      = 100e-6      # s, supply ramp of the ring
 WINDOW_COUNT = 7           # periods in each settling window
 SETTLE_LIMIT = 10e-3       # V, move of a mean between two windows
@@ -401,37 +402,36 @@ def ring_steady(netlist):
     single-pulse steady state, after a supply ramp, or None without one."""
     outputs = " ".join(f"out{number}" for number in range(1, 7))
     loads = "\n".join(f"cout{number} out{number} 0 100f" for number in range(1, 7))
+
+    # The run's own window spans the two settling windows of VB
     simulate("ring", f"""* ring to steady state
 .include {HEADER}
 .include {netlist}
 vdd vdd 0 pwl(0 0 {RAMP_UP} {VDD})
 ibias vdd ibias pwl(0 0 {RAMP_UP} {IBIAS})
 vkick kick 0 0
-xring vdd 0 ibias kick {outputs} pulse_ring
+xdut vdd 0 ibias kick {outputs} pulse_ring
 {loads}
 .control
 set wr_singlescale
-let rotations = 0
-stop when v(xring.sense) > {VDD / 2}
-tran {RING_STEP} {RING_STOP}
-while rotations < {RING_COUNT}
-  if time[length(time) - 1] >= {RING_STOP} - 1e-9
-    break
-  end
-  if v(xring.sense)[length(time) - 1] > {VDD / 2}
-    let rotations = rotations + 1
-    delete all
-    stop when v(xring.sense) < {VDD / 2}
-  else
-    delete all
-    stop when v(xring.sense) > {VDD / 2}
-  end
-  resume
-end
-wrdata ring.txt {" ".join(f"v(out{number})" for number in range(1, 7))} v(xring.vb) v(xring.vb1) v(xring.vint)
+let level  = {VDD / 2}
+let step   = {RING_STEP}
+let cap    = {RING_STOP}
+let most   = {RING_COUNT}
+let window = {2 * WINDOW_COUNT}
+let early  = 1
+source {RING_RUN}
+echo "rotations = $&rotations"
+wrdata ring.txt {" ".join(f"v(out{number})" for number in range(1, 7))} v(xdut.vb) v(xdut.vb1) v(xdut.vint)
 .endc
 .end
 """)
+    printed = re.search(r"^rotations\s*=\s*(\d+)\s*$", (WORK / "ring.out").read_text(),
+                        re.MULTILINE)
+    if printed is None:
+        raise BenchError("the ring run printed no rotations")
+    print(f"ring_rotations = {printed.group(1)}")
+
     data = np.loadtxt(WORK / "ring.txt", ndmin=2)
     time = data[:, 0]
     edges = [rising_edges(time, data[:, number], VDD / 2) for number in range(1, 7)]
