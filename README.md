@@ -55,12 +55,16 @@ means that every check that failed is listed in `signoff/pending`, which holds
 the open items of the project with a reason for each. The report of a run is
 written to `build/signoff/pulse_ring/report.json`.
 
-The startup testbench is not part of `signoff run`. One transient of the
-extracted ring from the supply ramp to 45 rotations takes about 17 minutes on
-one core at tt, so the three corners and 30 mismatch samples that its rows
-need take hours. `make startup` runs them through `signoff sim` with the
+The startup testbench is not part of `signoff run`. Its deck ends a run two
+rotations after the first ten rotations that are in single-pulse mode and
+over which VINT moved by at most 2 mV a rotation, or else at 42 rotations.
+The run of the extracted ring at tt ended after 22 rotations and took about
+10 minutes on one core, so the three corners and 30 mismatch samples that its
+rows need take hours. `make startup` runs them through `signoff sim` with the
 configuration `signoff/startup.toml`, and its rows stay in `signoff/pending`
-with the figures of the last such run.
+with the figures of the last such run. A copy of the deck in which the line
+`let early  = 1` reads `let early  = 0` runs every ring to 42 rotations, as
+the reference for a run that ended early.
 
 ## 5 Repository
 
