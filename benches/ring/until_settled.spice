@@ -12,7 +12,8 @@
 * Settings of the calling deck
 * ------------------------------------------------------------------------------
 
-* Each copy keeps its impossible value when the deck lacks the vector
+* A copy keeps its impossible value when the deck lacks the vector, so that
+* the check below fails.
 let ring_level  = -1
 let ring_step   = -1
 let ring_cap    = -1
@@ -42,7 +43,7 @@ if valid eq 0
   quit 1
 end
 
-* Definition of the single-pulse window
+* Limits of the window and of VINT
 let gap_low       = 0.5
 let gap_high      = 1.5
 let period_spread = 0.1
