@@ -14,10 +14,12 @@ from amaxon.layout import LayoutError, arrange, route
 from amaxon.layout.canvas import Canvas
 from amaxon.layout.devices import (Pin, View, overrides, read_mag,
                                    transistor_view)
-from amaxon.layout.floorplan import (CAPM_SPACE, SHORT_LEG_CLEARANCE, Recipe,
-                                     drawn_as_fingers,
+from amaxon.layout.floorplan import (CAPM_SPACE, PORT_REACH,
+                                     SHORT_LEG_CLEARANCE, Recipe,
+                                     clear_length, drawn_as_fingers,
                                      check_caps, draw_cell, expand_rows,
-                                     plan_legs, plan_risers)
+                                     open_ports, plan_legs, plan_risers,
+                                     reachable_track)
 from amaxon.layout.geometry import (Rect, bounding, connected_groups,
                                     distance, nanometres, turned,
                                     turned_point)
@@ -725,3 +727,86 @@ def test_unknown_device_to_draw_as_fingers_fails():
 def test_capacitor_is_not_drawn_as_fingers():
     with pytest.raises(LayoutError, match="only a transistor"):
         drawn_as_fingers(units(), ("C",))
+
+
+# ------------------------------------------------------------------------------
+# Ports clear of the MIMs
+# ------------------------------------------------------------------------------
+
+class StandInCap:
+    """A MIM stand-in at a box, as the port checks read it."""
+
+    def __init__(self, box):
+        self.box = box
+
+
+def test_clear_length_between_boxes_in_either_order():
+    track = Rect(0, 0, 20000, 200)
+    boxes = [Rect(2000, -500, 5000, 500), Rect(9000, -500, 12000, 500)]
+    for ordered in (boxes, boxes[::-1]):
+        assert clear_length(track, ordered) == 8000
+
+
+def test_clear_length_ignores_a_box_above_the_track():
+    track = Rect(0, 0, 6000, 200)
+    assert clear_length(track, [Rect(0, 300, 6000, 900)]) == 6000
+
+
+def test_clear_length_of_a_covered_track():
+    track = Rect(1000, 0, 3000, 200)
+    assert clear_length(track, [Rect(0, -100, 4000, 300)]) == 0
+
+
+@pytest.mark.parametrize("clear, reached", [(PORT_REACH, True),
+                                            (PORT_REACH - 5, False)])
+def test_track_just_clear_of_a_mim(clear, reached):
+    cap = StandInCap(Rect(0, -500, 10000, 500))
+    track = Rect(2000, 0, 10000 + clear, 200)
+    if reached:
+        assert reachable_track("OUT", [track], [cap]) == track
+    else:
+        with pytest.raises(LayoutError, match="OUT has no track clear"):
+            reachable_track("OUT", [track], [cap])
+
+
+def test_short_track_wholly_clear_is_reached():
+    track = Rect(20000, 0, 20600, 200)
+    cap = StandInCap(Rect(0, -500, 10000, 500))
+    assert reachable_track("IN", [track], [cap]) == track
+
+
+def test_second_track_is_taken_when_the_first_is_covered():
+    cap = StandInCap(Rect(0, -500, 10000, 500))
+    covered, open_track = Rect(1000, 0, 9000, 200), Rect(1000, 3000, 9000, 3200)
+    assert reachable_track("OUT", [covered, open_track], [cap]) == open_track
+
+
+def covered_channel():
+    channel = route.Channel(0, y0=0)
+    channel.add_column("OUT", 3000)
+    channel.add_column("SENSE", 4000)
+    channel.assign_tracks()
+    return channel
+
+
+def test_port_under_a_mim_runs_out_past_it():
+    channel = covered_channel()
+    cap = StandInCap(Rect(-1000, -500, 16000, 2000))
+    open_ports({0: channel}, [cap], ["OUT", "SENSE"], 0, 40000)
+    for net in ("OUT", "SENSE"):
+        assert max(channel.columns[net]) >= 16000 + PORT_REACH
+    assert max(channel.columns["OUT"]) != max(channel.columns["SENSE"])
+
+
+def test_port_under_a_mim_as_wide_as_the_rows():
+    channel = covered_channel()
+    cap = StandInCap(Rect(-1000, -500, 41000, 2000))
+    with pytest.raises(LayoutError, match="no room beside them"):
+        open_ports({0: channel}, [cap], ["OUT"], 0, 40000)
+
+
+def test_port_clear_of_the_mims_keeps_its_columns():
+    channel = covered_channel()
+    cap = StandInCap(Rect(10000, -500, 20000, 2000))
+    open_ports({0: channel}, [cap], ["OUT"], 0, 40000)
+    assert channel.columns["OUT"] == [3000]

@@ -124,9 +124,9 @@ def test_wide_finger_turns(generated):
 # Whole cell
 # ------------------------------------------------------------------------------
 
-def built_cell(tmp_path_factory, netlist):
+def built_cell(tmp_path_factory, netlist, **changes):
     root = tmp_path_factory.mktemp("root")
-    recipe = replace(recipe_of("neuron"), caps=("mim",))
+    recipe = replace(recipe_of("neuron"), caps=("mim",), **changes)
     drawing = build("neuron", CASES / netlist, root, recipe)
     return root, drawing
 
@@ -138,7 +138,9 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def grown(tmp_path_factory):
-    return built_cell(tmp_path_factory, "neuron_grown.spice")
+    # The search from seeds 1 to 4 turns a device of this netlist
+    return built_cell(tmp_path_factory, "neuron_grown.spice",
+                      seeds=(1, 2, 3, 4))
 
 
 def test_cell_is_drc_clean_and_written(built):

@@ -27,6 +27,10 @@ RISER_REACH = 100000  # how far beside the rows a riser may stand
 # the plate has room, because two via stacks side by side couple strongly
 SHORT_LEG_CLEARANCE = 3000
 
+# Length of a port's track that must lie clear of every MIM, so that the
+# level above can drop a via stack onto it through metal2 and metal3
+PORT_REACH = 3200
+
 
 @dataclass(frozen=True)
 class Recipe:
@@ -56,6 +60,10 @@ class Recipe:
 
     Each device named in fingers has its m copies drawn as the fingers of
     one device, which LVS merges back into the same total width.
+
+    With reachable, every port's track runs clear of the MIMs for
+    PORT_REACH, so that a cell placed by an assembly can be reached from
+    above.
     """
 
     rows:      tuple
@@ -72,6 +80,7 @@ class Recipe:
     grid:      tuple = ()
     fixed:     tuple = ()
     fingers:   tuple = ()
+    reachable: bool  = False
 
 
 # ------------------------------------------------------------------------------
@@ -461,6 +470,45 @@ def plan_risers(channels, substrate, low, high):
     return risers
 
 
+def open_ports(channels, caps, ports, low, high):
+    """Run a port's track out from under the MIMs when all of it lies there.
+
+    The track of the port's lowest channel gains a column at least
+    PORT_REACH past the MIMs over that channel, on the side nearer the
+    track, clear of the channel's other wires and inside the rows' span
+    from low to high.
+    """
+    for net in ports:
+        held = [channel for _, channel in sorted(channels.items())
+                if net in channel.columns]
+        if not held:
+            continue
+        boxes = [cap.box for cap in caps]
+        bands = [Rect(min(channel.columns[net]) - route.TRACK_END,
+                      channel.y0, max(channel.columns[net]) + route.TRACK_END,
+                      channel.y1) for channel in held]
+        if any(clear_length(band, boxes) >= min(PORT_REACH, band.width)
+               for band in bands):
+            continue
+        channel, band = held[0], bands[0]
+        over = [box for box in boxes
+                if box.y0 < band.y1 and box.y1 > band.y0]
+        right = max(box.x1 for box in over) + PORT_REACH
+        left = min(box.x0 for box in over) - PORT_REACH
+        sides = [x for x in (right, left) if low <= x <= high]
+        if not sides:
+            raise LayoutError(f"port {net} lies under the MIMs with no "
+                              "room beside them")
+        target = min(sides, key=lambda x: abs(x - band.centre[0]))
+        if target == right:
+            x = route.free_x(channel.blocked("riser"), right, high, right)
+        else:
+            x = route.free_x(channel.blocked("riser"), low, left, left)
+        if x is None:
+            raise LayoutError(f"port {net}: no free column beside the MIMs")
+        channel.add_column(net, x, "port")
+
+
 def open_substrate(channels, substrate, low, high):
     """Run the substrate's tracks out to the nearer side of the ring."""
     for channel in channels.values():
@@ -507,6 +555,16 @@ class Plan:
         box = self.outer.grown(IMPLANT)
         return box.width * box.height / 1e6
 
+    def port_tracks(self, net):
+        """Track rects of net, in channel order."""
+        outer = self.outer
+        return [channel.track_rect(net, outer.x0, outer.x1)
+                for _, channel in sorted(self.channels.items())
+                if net in channel.tracks]
+
+    def reachable_track(self, net):
+        return reachable_track(net, self.port_tracks(net), self.caps)
+
     def wire_um(self, nets):
         """Estimated wire of the nets in um, from the planned columns."""
         reaches = [{net: (min(xs), max(xs))
@@ -515,7 +573,29 @@ class Plan:
         return sum(arrange.wire_length(reaches, net) for net in nets) / 1000
 
 
-def plan(rows, caps, substrate, short=()):
+def reachable_track(net, rects, caps):
+    """The first of a port's track rects that lies clear of the MIMs for
+    PORT_REACH or for its whole length."""
+    boxes = [cap.box for cap in caps]
+    for rect in rects:
+        if clear_length(rect, boxes) >= min(PORT_REACH, rect.width):
+            return rect
+    raise LayoutError(f"port {net} has no track clear of the MIMs")
+
+
+def clear_length(rect, boxes):
+    """Longest x stretch of rect that no box overlapping it covers."""
+    covered = sorted((box.x0, box.x1) for box in boxes
+                     if box.y0 < rect.y1 and box.y1 > rect.y0
+                     and box.x0 < rect.x1 and box.x1 > rect.x0)
+    longest, x = 0, rect.x0
+    for low, high in covered:
+        longest = max(longest, min(low, rect.x1) - x)
+        x = max(x, high)
+    return max(longest, rect.x1 - x)
+
+
+def plan(rows, caps, substrate, short=(), ports=()):
     """Stubs, legs, risers and tracks of rows in their arranged order."""
     for index, row in enumerate(rows):
         for item in row:
@@ -542,6 +622,7 @@ def plan(rows, caps, substrate, short=()):
     # Legs, risers and the final tracks
     legs = plan_legs(caps, channels, 0, short)
     risers = plan_risers(channels, substrate, 0, width)
+    open_ports(channels, caps, ports, 0, width)
     open_substrate(channels, substrate, 0, width)
     for channel in channels.values():
         channel.assign_tracks()
@@ -566,11 +647,12 @@ def leg_ranges(caps, nets):
     return found
 
 
-def best_plan(rows, caps, recipe, fixed=()):
+def best_plan(rows, caps, recipe, fixed=(), ports=()):
     """The cheapest plan over the recipe's search seeds.
 
     Every search starts from the rows as given, so that the result does
-    not depend on the order in which the seeds are tried.
+    not depend on the order in which the seeds are tried. A plan that
+    hides one of ports under the MIMs is refused.
     """
     start = [list(row) for row in rows]
     items = [item for row in rows for item in row]
@@ -585,7 +667,11 @@ def best_plan(rows, caps, recipe, fixed=()):
                                          recipe.steps, seed, short,
                                          recipe.wire_cost, fixed)
         try:
-            found = plan(arranged, caps, recipe.substrate, recipe.short)
+            found = plan(arranged, caps, recipe.substrate, recipe.short,
+                         ports)
+            for port in ports:
+                if found.port_tracks(port):
+                    found.reachable_track(port)
         except LayoutError as error:
             refusal = error
             continue
@@ -599,7 +685,7 @@ def best_plan(rows, caps, recipe, fixed=()):
     _, arranged, orientations = best
     for item, orientation in zip(items, orientations):
         item.orientation = orientation
-    return plan(arranged, caps, recipe.substrate, recipe.short)
+    return plan(arranged, caps, recipe.substrate, recipe.short, ports)
 
 
 # ------------------------------------------------------------------------------
@@ -654,7 +740,9 @@ def draw_cell(name, subckt, recipe, views, bare=None, array=None,
     rows = [row for row in rows if row]
     for item in (item for row in rows for item in row):
         item.rows = tuple(kept[index] for index in item.rows if index in kept)
-    chosen = best_plan(rows, caps, recipe, fixed)
+    ports = [port for port in subckt.ports if port != recipe.substrate] \
+        if recipe.reachable else []
+    chosen = best_plan(rows, caps, recipe, fixed, ports)
     placed, channels = chosen.placed, chosen.channels
     legs, risers = chosen.legs, chosen.risers
     canvas = Canvas(name)
@@ -694,7 +782,7 @@ def draw_cell(name, subckt, recipe, views, bare=None, array=None,
         drawn = route.draw_tracks(canvas, channels[index], outer.x0,
                                   outer.x1)
         for net, rect in drawn.items():
-            tracks.setdefault(net, rect)
+            tracks.setdefault(net, []).append(rect)
     check_caps(canvas, caps)
 
     # Guard ring
@@ -704,12 +792,16 @@ def draw_cell(name, subckt, recipe, views, bare=None, array=None,
     for index, port in enumerate(subckt.ports, start=1):
         if port == recipe.substrate:
             canvas.label(port, "metal1", ring.left, port=index)
+        elif port in tracks and port in ports:
+            canvas.label(port, "metal1",
+                         reachable_track(port, tracks[port], caps),
+                         port=index)
         elif port in tracks:
-            canvas.label(port, "metal1", tracks[port], port=index)
+            canvas.label(port, "metal1", tracks[port][0], port=index)
         else:
             raise LayoutError(f"port {port} reaches no device")
     for probe in recipe.probes:
         if probe in tracks and probe not in subckt.ports:
-            canvas.label(probe, "metal1", tracks[probe])
+            canvas.label(probe, "metal1", tracks[probe][0])
 
     return Drawing(canvas, outer.grown(IMPLANT), placed, caps)
