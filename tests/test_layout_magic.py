@@ -124,9 +124,9 @@ def test_wide_finger_turns(generated):
 # Whole cell
 # ------------------------------------------------------------------------------
 
-def built_cell(tmp_path_factory, netlist, **changes):
+def built_cell(tmp_path_factory, netlist):
     root = tmp_path_factory.mktemp("root")
-    recipe = replace(recipe_of("neuron"), caps=("mim",), **changes)
+    recipe = replace(recipe_of("neuron"), caps=("mim",))
     drawing = build("neuron", CASES / netlist, root, recipe)
     return root, drawing
 
@@ -138,9 +138,7 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def grown(tmp_path_factory):
-    # The search from seeds 1 to 4 turns a device of this netlist
-    return built_cell(tmp_path_factory, "neuron_grown.spice",
-                      seeds=(1, 2, 3, 4))
+    return built_cell(tmp_path_factory, "neuron_grown.spice")
 
 
 def test_cell_is_drc_clean_and_written(built):

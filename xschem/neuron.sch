@@ -87,21 +87,51 @@ C {lab_pin.sym} 20 470 0 0 {name=l53 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 530 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 500 0 0 {name=l55 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 20 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 750 0 0 {name=MLIM1A W=0.42 L=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 780 0 0 {name=l57 sig_type=std_logic lab=Y1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 750 0 0 {name=MLIM1A1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 780 0 0 {name=l57 sig_type=std_logic lab=Y1A1}
 C {lab_pin.sym} 20 720 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 750 0 0 {name=l59 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 750 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 750 0 0 {name=MLIM1B W=0.42 L=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 780 0 0 {name=l169 sig_type=std_logic lab=Y1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 750 0 0 {name=MLIM1A2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 780 0 0 {name=l161 sig_type=std_logic lab=Y1A2}
+C {lab_pin.sym} 220 720 0 0 {name=l162 sig_type=std_logic lab=Y1A1}
+C {lab_pin.sym} 180 750 0 0 {name=l163 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 220 750 0 0 {name=l164 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 750 0 0 {name=MLIM1A3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 780 0 0 {name=l165 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 420 720 0 0 {name=l166 sig_type=std_logic lab=Y1A2}
+C {lab_pin.sym} 380 750 0 0 {name=l167 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 420 750 0 0 {name=l168 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 750 0 0 {name=MLIM1B1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 780 0 0 {name=l169 sig_type=std_logic lab=Y1B1}
 C {lab_pin.sym} 620 720 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 750 0 0 {name=l171 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 620 750 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 750 0 0 {name=MLIM1C W=0.42 L=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 780 0 0 {name=l181 sig_type=std_logic lab=Y1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 750 0 0 {name=MLIM1B2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 780 0 0 {name=l173 sig_type=std_logic lab=Y1B2}
+C {lab_pin.sym} 820 720 0 0 {name=l174 sig_type=std_logic lab=Y1B1}
+C {lab_pin.sym} 780 750 0 0 {name=l175 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 820 750 0 0 {name=l176 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 750 0 0 {name=MLIM1B3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 780 0 0 {name=l177 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 1020 720 0 0 {name=l178 sig_type=std_logic lab=Y1B2}
+C {lab_pin.sym} 980 750 0 0 {name=l179 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1020 750 0 0 {name=l180 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 750 0 0 {name=MLIM1C1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 780 0 0 {name=l181 sig_type=std_logic lab=Y1C1}
 C {lab_pin.sym} 1220 720 0 0 {name=l182 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 750 0 0 {name=l183 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1220 750 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 750 0 0 {name=MLIM1C2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 780 0 0 {name=l185 sig_type=std_logic lab=Y1C2}
+C {lab_pin.sym} 1420 720 0 0 {name=l186 sig_type=std_logic lab=Y1C1}
+C {lab_pin.sym} 1380 750 0 0 {name=l187 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1420 750 0 0 {name=l188 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 750 0 0 {name=MLIM1C3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 780 0 0 {name=l189 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 1620 720 0 0 {name=l190 sig_type=std_logic lab=Y1C2}
+C {lab_pin.sym} 1580 750 0 0 {name=l191 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1620 750 0 0 {name=l192 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 500 0 0 {name=MD1A W=0.42 L=1.6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 530 0 0 {name=l61 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 470 0 0 {name=l62 sig_type=std_logic lab=Y1}

@@ -56,21 +56,51 @@ C {lab_pin.sym} 20 170 0 0 {name=l37 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 20 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 200 0 0 {name=l39 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 20 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 360 0 0 {name=RLIM1A W=0.42 L=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 390 0 0 {name=l41 sig_type=std_logic lab=RY1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 360 0 0 {name=RLIM1A1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 390 0 0 {name=l41 sig_type=std_logic lab=RY1A1}
 C {lab_pin.sym} 20 330 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 360 0 0 {name=l43 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 360 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 360 0 0 {name=RLIM1B W=0.42 L=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 390 0 0 {name=l310 sig_type=std_logic lab=RY1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 360 0 0 {name=RLIM1A2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 390 0 0 {name=l302 sig_type=std_logic lab=RY1A2}
+C {lab_pin.sym} 220 330 0 0 {name=l303 sig_type=std_logic lab=RY1A1}
+C {lab_pin.sym} 180 360 0 0 {name=l304 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 220 360 0 0 {name=l305 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 360 0 0 {name=RLIM1A3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 390 0 0 {name=l306 sig_type=std_logic lab=RY1}
+C {lab_pin.sym} 420 330 0 0 {name=l307 sig_type=std_logic lab=RY1A2}
+C {lab_pin.sym} 380 360 0 0 {name=l308 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 420 360 0 0 {name=l309 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 360 0 0 {name=RLIM1B1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 390 0 0 {name=l310 sig_type=std_logic lab=RY1B1}
 C {lab_pin.sym} 620 330 0 0 {name=l311 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 360 0 0 {name=l312 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 620 360 0 0 {name=l313 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 360 0 0 {name=RLIM1C W=0.42 L=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 390 0 0 {name=l322 sig_type=std_logic lab=RY1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 360 0 0 {name=RLIM1B2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 390 0 0 {name=l314 sig_type=std_logic lab=RY1B2}
+C {lab_pin.sym} 820 330 0 0 {name=l315 sig_type=std_logic lab=RY1B1}
+C {lab_pin.sym} 780 360 0 0 {name=l316 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 820 360 0 0 {name=l317 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 360 0 0 {name=RLIM1B3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 390 0 0 {name=l318 sig_type=std_logic lab=RY1}
+C {lab_pin.sym} 1020 330 0 0 {name=l319 sig_type=std_logic lab=RY1B2}
+C {lab_pin.sym} 980 360 0 0 {name=l320 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1020 360 0 0 {name=l321 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 360 0 0 {name=RLIM1C1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 390 0 0 {name=l322 sig_type=std_logic lab=RY1C1}
 C {lab_pin.sym} 1220 330 0 0 {name=l323 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 360 0 0 {name=l324 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1220 360 0 0 {name=l325 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 360 0 0 {name=RLIM1C2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 390 0 0 {name=l326 sig_type=std_logic lab=RY1C2}
+C {lab_pin.sym} 1420 330 0 0 {name=l327 sig_type=std_logic lab=RY1C1}
+C {lab_pin.sym} 1380 360 0 0 {name=l328 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1420 360 0 0 {name=l329 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 360 0 0 {name=RLIM1C3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 390 0 0 {name=l330 sig_type=std_logic lab=RY1}
+C {lab_pin.sym} 1620 330 0 0 {name=l331 sig_type=std_logic lab=RY1C2}
+C {lab_pin.sym} 1580 360 0 0 {name=l332 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1620 360 0 0 {name=l333 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 200 0 0 {name=RD1A W=0.42 L=1.6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l45 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 220 170 0 0 {name=l46 sig_type=std_logic lab=RY1}

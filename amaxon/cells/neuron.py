@@ -7,9 +7,7 @@ from amaxon.layout.floorplan import Recipe
 # Five rows open to either kind, so that the search can balance the long
 # nMOS against the many short pMOS as the schematic changes. Wire on the
 # membrane and spike nets is weighed against area, because its capacitance
-# sets how far the extracted timing lies from the schematic's. Seeds 1 to 4
-# gave a cell whose port tracks left the ring's router no access to SENSE,
-# so the search starts from 5 to 8.
+# sets how far the extracted timing lies from the schematic's.
 RECIPE = Recipe(
     rows      = (("nmos", "pmos"),) * 5,
     caps      = ("CM", "mim"),
@@ -19,6 +17,5 @@ RECIPE = Recipe(
     short     = ("MEM", "SPKB", "PULSE", "X", "SPK", "Z1", "Z0", "S1G",
                  "S2G"),
     wire_cost = 8.0,
-    seeds     = (5, 6, 7, 8),
     reachable = True,
 )
