@@ -17,4 +17,5 @@ RECIPE = Recipe(
     short     = ("MEM", "SPKB", "PULSE", "X", "SPK", "Z1", "Z0", "S1G",
                  "S2G"),
     wire_cost = 8.0,
+    reachable = True,
 )
