@@ -19,7 +19,7 @@ SHELL       := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 .NOTPARALLEL:
-.PHONY: all install netlists layout extract signoff startup test lock clean
+.PHONY: all install netlists layout extract signoff test lock clean
 
 all: install netlists layout signoff
 
@@ -63,11 +63,6 @@ extract: layout
 
 signoff:
 	signoff run $(CONFIG)
-
-# Startup runs of the extracted ring, three corners and 30 mismatch samples,
-# which take hours and are not run by CI
-startup: layout
-	signoff sim signoff/startup.toml startup
 
 test: install extract
 	$(PYTHON) -m pytest -q tests

@@ -172,3 +172,22 @@ def test_report_schematic_suffix(bench, capsys):
                            "tw_sch_td", "tready_sch_us", "tready_sch_td",
                            "ramp_sch_v_per_ms", "supply_sch_na"}
     assert values["tw_sch_td"] == "1.590"
+
+
+# ------------------------------------------------------------------------------
+# Solver settings of the ring run
+# ------------------------------------------------------------------------------
+
+def test_ring_run_shares_the_startup_solver_line(bench):
+    line = bench.startup_options()
+    deck = (ROOT / "benches/startup/startup.spice").read_text()
+    assert line.startswith(".option ")
+    assert re.findall(r"^\.option\b.*$", deck, re.MULTILINE) == [line]
+
+
+def test_startup_deck_without_a_solver_line_fails(bench, tmp_path):
+    deck = tmp_path / "startup.spice"
+    deck.write_text("* startup\n.control\n.endc\n.end\n")
+    bench.STARTUP = deck
+    with pytest.raises(bench.BenchError, match="no single .option line"):
+        bench.startup_options()

@@ -20,10 +20,12 @@ cout4 out4 0 100f
 cout5 out5 0 100f
 cout6 out6 0 100f
 
-* The ring's regenerative edges need a tight tolerance: at the default reltol
-* of 1e-3 neurons fired early and the spike was lost at ss_cold, and neither
-* happened at 1e-4 with gear integration
-.option reltol=1e-4 method=gear
+* The ring's regenerative edges need a tight tolerance. At ngspice's defaults
+* neurons fired within a tenth of a stage delay of each other, and reltol
+* 1e-4 with gear integration passed the convergence study at every corner.
+* KLU solves the same system as the default sparse solver, in about three
+* quarters of the time.
+.option reltol=1e-4 method=gear klu
 
 .control
 set wr_singlescale

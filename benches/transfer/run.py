@@ -50,8 +50,9 @@ RAMP_STEP    = 20e-6
 SWEEP_STEP   = 10e-3       # V, VINT grid of the curve
 RING_COUNT   = 30          # most rotations of SENSE in the steady-state run
 RING_STOP    = 10e-3       # s, longest steady-state run
-RING_STEP    = 1e-6
+RING_STEP    = 0.5e-6
 RING_RUN     = Path(__file__).resolve().parents[1] / "ring" / "until_settled.spice"
+STARTUP      = Path(__file__).resolve().parents[1] / "startup" / "startup.spice"
 RAMP_UP      = 100e-6      # s, supply ramp of the ring
 WINDOW_COUNT = 7           # periods in each settling window
 SETTLE_LIMIT = 10e-3       # V, move of a mean between two windows
@@ -397,6 +398,14 @@ print gain
     return float(found["gain"].group(1)), float(found["load"].group(1))
 
 
+def startup_options():
+    """The startup testbench's solver line, which the ring run shares."""
+    found = re.findall(r"^\.option\b.*$", STARTUP.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{STARTUP} has no single .option line")
+    return found[0]
+
+
 def ring_steady(netlist):
     """Settled (mean, peak to peak) of VB, VB1 and VINT in the ring's own
     single-pulse steady state, after a supply ramp, or None without one."""
@@ -412,6 +421,7 @@ ibias vdd ibias pwl(0 0 {RAMP_UP} {IBIAS})
 vkick kick 0 0
 xdut vdd 0 ibias kick {outputs} pulse_ring
 {loads}
+{startup_options()}
 .control
 set wr_singlescale
 let level  = {VDD / 2}
