@@ -55,7 +55,7 @@ layout: netlists
 # Extracted netlists, read by the hand-calculation tests
 extract: layout
 	signoff extract $(CONFIG) $(LAYOUTS)
-	for cell in $(LAYOUTS); do test -s build/extracted/$$cell.spice; done
+	$(PYTHON) -m amaxon.census $(LAYOUTS:%=build/extracted/%.spice)
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

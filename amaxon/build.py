@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from amaxon import AmaxonError, kit, magic
+from amaxon import AmaxonError, census, kit, magic
 from amaxon.cells import recipe as recipe_of
 from amaxon.layout import LayoutError, devices, floorplan, mim, resistors
 from amaxon.layout.assembly import Assembly, draw_assembly
@@ -77,16 +77,15 @@ def build(cell, netlist=None, root=".", recipe=None):
     cells = [(f"{cell}_{device.name}", device, True) for device in drawn]
     cells += [(f"{cell}_{device.name}_bare", device, False)
               for device in drawn if device.model.kind == "pmos"]
-    serpentines = floorplan.serpentines(recipe, subckt)
-    segments = {serpentine.name: f"{cell}_{serpentine.name}_segment"
-                for serpentine in serpentines}
+    snakes = floorplan.snakes(recipe, subckt)
+    snake_cells = {snake.name: f"{cell}_{snake.name}_snake"
+                   for snake in snakes}
     script = [devices.generation_script(cells)]
-    script += [devices.generator_call(segments[serpentine.name],
+    script += [devices.generator_call(snake_cells[snake.name],
                                       resistors.GENERATOR,
-                                      resistors.segment_overrides(
-                                          serpentine.segment))
-               for serpentine in serpentines]
-    names = [name for name, _, _ in cells] + list(segments.values())
+                                      resistors.snake_overrides(snake))
+               for snake in snakes]
+    names = [name for name, _, _ in cells] + list(snake_cells.values())
     magic.run("\n".join(script), runs / "devices", mag_folder,
               outputs=[mag_folder / f"{name}.mag" for name in names])
     views, bare = {}, {}
@@ -94,17 +93,17 @@ def build(cell, netlist=None, root=".", recipe=None):
         view = devices.read_view(mag_folder / f"{name}.mag",
                                  device.model.kind, tapped)
         (views if tapped else bare)[device.name] = view
-    for serpentine in serpentines:
-        resistors.check_segment(mag_folder / f"{segments[serpentine.name]}"
-                                ".mag", serpentine)
+    for snake in snakes:
+        resistors.check_snake(mag_folder / f"{snake_cells[snake.name]}.mag",
+                              snake)
 
     # Resistor array and MIM grid
     blocks, array, grid = [], None, None
-    if serpentines:
-        nets = {serpentine.name: subckt.device(serpentine.name).nets
-                for serpentine in serpentines}
-        array = resistors.draw_array(f"{cell}_resistors", serpentines, nets,
-                                     segments)
+    if snakes:
+        nets = {snake.name: subckt.device(snake.name).nets
+                for snake in snakes}
+        array = resistors.draw_array(f"{cell}_resistors", snakes, nets,
+                                     snake_cells)
         blocks.append(array.canvas)
     if recipe.grid:
         units = {name: device for name, device in subckt.devices.items()
@@ -159,6 +158,7 @@ def main(arguments=None):
 
     try:
         drawing = build(options.cell, options.netlist)
+        counts = census.drawn_counts("build/mag", options.cell)
     except AmaxonError as error:
         print(f"amaxon.build: {error}", file=sys.stderr)
         return 1
@@ -168,6 +168,8 @@ def main(arguments=None):
           f"{box.height / 1000:.2f} um = {drawing.area_um2:.0f} um2, "
           f"{len(drawing.placed) + len(drawing.caps)} {drawing.unit}, "
           "Magic DRC clean")
+    print(f"{sum(counts.values())} devices as extracted")
+    print("\n".join(census.table(counts)))
     return 0
 
 

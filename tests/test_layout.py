@@ -113,8 +113,8 @@ def test_inverted_rectangle():
 
 
 @pytest.mark.parametrize("orientation, point", [
-    ("0", (100, 20)), ("h", (-100, 20)), ("90", (20, -100)),
-    ("270", (-20, 100))])
+    ("0", (100, 20)), ("h", (-100, 20)), ("v", (100, -20)),
+    ("90", (20, -100)), ("270", (-20, 100))])
 def test_orientations_follow_magic(orientation, point):
     # Magic writes "90" as the transform 0 1 / -1 0
     assert turned_point((100, 20), orientation) == point

@@ -11,7 +11,11 @@ import pytest
 from amaxon import magic
 from amaxon.build import build
 from amaxon.cells import recipe as recipe_of
-from amaxon.layout.devices import generation_script, read_view
+from amaxon.census import drawn_counts, extracted_counts
+from amaxon.layout.devices import (TCL_PROCEDURE, generation_script,
+                                   generator_call, read_view)
+from amaxon.layout.resistors import (GENERATOR, Snake, check_snake,
+                                     draw_array, snake_overrides)
 from amaxon.magic import MagicError
 from amaxon.netlist import read_netlist
 
@@ -118,6 +122,72 @@ def test_wide_finger_turns(generated):
     flat = view.oriented("90")
     assert flat.box.width == view.box.height
     assert len({pin.via[0] for pin in flat.pins}) == 3
+
+
+# ------------------------------------------------------------------------------
+# Snake resistors
+# ------------------------------------------------------------------------------
+
+# Unequal heights on one side and equal on the other, as in the ring
+SNAKES = [Snake("RA", 543000, 6), Snake("RB", 120000, 4),
+          Snake("RC", 120000, 4)]
+RES    = "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+@pytest.fixture(scope="module")
+def snake_array(tmp_path_factory):
+    """Three generated snakes drawn as an array, its GDS and extraction."""
+    folder = tmp_path_factory.mktemp("snakes")
+    cells = {snake.name: f"test_{snake.name}" for snake in SNAKES}
+    script = [TCL_PROCEDURE] + [generator_call(cells[snake.name], GENERATOR,
+                                               snake_overrides(snake))
+                                for snake in SNAKES]
+    magic.run("\n".join(script), folder / "devices", folder,
+              outputs=[folder / f"{cell}.mag" for cell in cells.values()])
+    for snake in SNAKES:
+        check_snake(folder / f"{cells[snake.name]}.mag", snake)
+
+    nets = {"RA": {"R0": "A", "R1": "B"}, "RB": {"R0": "B", "R1": "C"},
+            "RC": {"R0": "C", "R1": "D"}}
+    array = draw_array("test_array", SNAKES, nets, cells)
+    script = [array.canvas.tcl(), "save test_array",
+              "gds write test_array.gds"]
+    magic.run("\n".join(script), folder / "array", folder,
+              outputs=[folder / "test_array.mag", folder / "test_array.gds"])
+
+    # Magic finds no device in a cell flattened in the same session, so
+    # the extraction reads the saved cell in a fresh one.
+    script = ["load test_array", "extract all", "ext2spice lvs", "ext2spice"]
+    magic.run("\n".join(script), folder / "extract", folder,
+              outputs=[folder / "test_array.spice"])
+    return folder
+
+
+def test_snakes_extract_at_their_sized_lengths(snake_array):
+    netlist = snake_array / "test_array.spice"
+    assert extracted_counts(netlist) == {RES: 3}
+    lengths = sorted(float(value) * 1000 for value in
+                     re.findall(rf"{RES} l=([\d.]+)", netlist.read_text()))
+    assert lengths == pytest.approx(sorted(snake.extracted
+                                           for snake in SNAKES), abs=10)
+
+
+def test_array_holds_its_snakes_flat(snake_array):
+    text = (snake_array / "test_array.mag").read_text()
+    assert not re.search(r"^use ", text, re.MULTILINE)
+    assert drawn_counts(snake_array, "test_array") == {RES: 3}
+
+
+def test_array_implant_meets_the_kit_deck(snake_array):
+    # urpm.1a and urpm.2 of the KLayout deck
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(snake_array / "test_array.gds"))
+    implant = db.Region(layout.top_cell().begin_shapes_rec(
+        layout.layer(79, 20))).merged()
+    assert implant.count() == 1
+    assert implant.width_check(1270).count() == 0
+    assert implant.space_check(840).count() == 0
 
 
 # ------------------------------------------------------------------------------

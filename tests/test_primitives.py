@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_primitives.py    Serpentine, MIM grid, ring and row tests
+# test_primitives.py    Snake, MIM grid, ring and row tests
 # ==============================================================================
 
 import random
@@ -16,8 +16,10 @@ from amaxon.layout.devices import Pin, View
 from amaxon.layout.floorplan import check_sequence
 from amaxon.layout.geometry import Rect, connected_groups
 from amaxon.layout.mim import DUMMY, array_slots, draw_grid
-from amaxon.layout.resistors import (HEAD, PITCH, Serpentine, draw_array,
-                                     split)
+from amaxon.layout.resistors import (HEAD, PITCH, Snake, centreline,
+                                     check_snake, draw_array,
+                                     extracted_length, finger_count,
+                                     finger_length, snake_overrides)
 from amaxon.layout.ring import WIDTH, draw_ring
 from amaxon.layout.rows import check_fixed, mirror, pair_common_centroid
 from amaxon.netlist import read_netlist
@@ -26,89 +28,198 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 # ------------------------------------------------------------------------------
-# Serpentine
+# Snake sizing
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("length, segments", [(543, 6), (5428, 48),
-                                              (1917.3, 18), (10, 1)])
-def test_drawn_length_matches_the_request(length, segments):
-    serpentine = Serpentine.of("R", length, segments)
-    assert abs(serpentine.drawn_length - length * 1000) < HEAD
-    assert serpentine.width == (segments - 1) * PITCH + 350
+def test_hand_calculated_snake():
+    # Eight fingers of 40 um: the centreline adds two 0.52 um ends and
+    # seven bends of 0.83 - 0.35 um. Magic adds 0.08 um at each end and
+    # takes 0.35 um off each bend.
+    assert centreline(40000, 8) == 320000 + 1040 + 7 * 480 == 324400
+    assert extracted_length(40000, 8) == 324400 + 160 - 7 * 350 == 322110
+    assert finger_length(322110, 8) == 40000
 
 
-def test_segments_are_joined_in_series():
-    serpentine = Serpentine.of("R", 400, 4)
-    joins = serpentine.joins()
-    assert len(joins) == 3
-    assert [bar.y0 < 0 for bar in joins] == [True, False, True]
-    start, end = serpentine.ends()
-    assert start.y0 > 0 and end.y0 > 0
+@pytest.mark.parametrize("length, fingers", [(543000, 6), (2002000, 18),
+                                             (5428000, 46), (5428000, 44),
+                                             (10000, 2)])
+def test_finger_length_meets_the_schematic_length(length, fingers):
+    finger = finger_length(length, fingers)
+    assert finger % 10 == 0
+    assert abs(extracted_length(finger, fingers) - length) <= 5 * fingers
 
 
-def test_odd_count_ends_at_the_bottom():
-    start, end = Serpentine.of("R", 300, 3).ends()
-    assert start.y0 > 0 > end.y1
+@pytest.mark.parametrize("length, count", [(201330, 2), (201350, 4),
+                                           (601850, 6), (601900, 8)])
+def test_least_even_count_just_past_the_longest(length, count):
+    # Two fingers of exactly 100 um extract as 201330 nm, six as 601850 nm
+    assert finger_count(length, 100000) == count
+    assert finger_length(length, count) <= 100000
+    if count > 2:
+        assert finger_length(length, count - 2) > 100000
 
 
-def test_segments_and_joins_form_one_path():
-    serpentine = Serpentine.of("R", 500, 5)
+def test_longer_fingers_never_need_more_of_them():
+    counts = [finger_count(5428000, longest)
+              for longest in (100000, 125000, 150000)]
+    assert counts == sorted(counts, reverse=True)
+    assert counts[0] > counts[-1]
+
+
+@pytest.mark.parametrize("fingers", [0, 1, 2.0, "8"])
+def test_finger_count_that_cannot_snake(fingers):
+    with pytest.raises(LayoutError, match="at least 2"):
+        finger_length(100000, fingers)
+
+
+def test_longest_finger_with_no_body_between_the_bends():
+    with pytest.raises(LayoutError, match="no body"):
+        finger_count(100000, 700)
+
+
+# ------------------------------------------------------------------------------
+# Snake
+# ------------------------------------------------------------------------------
+
+def test_snake_from_the_schematic_length():
+    snake = Snake.of("R2", 5428, 123)
+    assert (snake.fingers, snake.finger) == (46, 117850)
+    assert snake.extracted == 5428150
+    assert snake.width == 45 * PITCH + 350
+    assert snake.height == 117850 + 520 + HEAD
+
+
+def test_both_ends_on_top_at_the_outer_fingers():
+    snake = Snake("R", 100000, 4)
+    start, end = snake.ends()
+    assert start.y1 == end.y1 == snake.height // 2 - 30
+    assert start.centre[0] == 0 and end.centre[0] == 3 * PITCH
+
+
+def test_generator_draws_the_contacts_at_the_bottom():
+    snake = Snake("R", 100000, 4)
+    first, last = snake.contacts()
+    assert first.y0 == last.y0 == -snake.height // 2
+    assert first.height == HEAD
+    assert last.centre[0] - first.centre[0] == 3 * PITCH
+    assert first.centre[0] == -last.centre[0]
+
+
+def test_snake_is_placed_upside_down_with_metal_heads():
+    snake = Snake("R", 100000, 4)
     canvas = Canvas("top")
-    serpentine.draw(canvas, "segment", 0, 0)
-    assert len(canvas.instances) == 5
+    ends = snake.draw(canvas, "snake", 1000, 2000)
+    assert canvas.instances == [("snake", "R", 1000 + snake.offset, 2000,
+                                 "v")]
+    lines = canvas.tcl().splitlines()
+    assert lines.index("flatten -doinplace R") > lines.index("identify R")
+    assert canvas.rects("metal1") == ends
+    vias = canvas.rects("viali")
+    assert len(vias) == 2
+    assert all(end.x0 < via.x0 and via.x1 < end.x1 and end.y0 < via.y0
+               and via.y1 < end.y1 for via, end in zip(vias, ends))
 
-    # Each segment as one piece from its bottom head to its top head
-    segments = [serpentine.head(index, False).union(serpentine.head(index,
-                                                                    True))
-                for index in range(5)]
-    assert len(connected_groups(canvas.rects("metal1") + segments)) == 1
-    assert len(connected_groups(canvas.rects("metal1"))) == 4
 
-
-@pytest.mark.parametrize("length, segments, message", [
-    (-5, 2, "not a positive number"),
-    ("long", 2, "not a positive number"),
-    (100, 0, "not a positive whole number"),
-    (100, 2.5, "not a positive whole number"),
-    (1, 4, "too short to draw"),
+@pytest.mark.parametrize("length, fingers, message", [
+    (100000, 3, "leave an end at the bottom"),
+    (100000, 1, "at least 2"),
+    (100000, 4.0, "at least 2"),
+    (2000, 2, "too short to draw"),
 ])
-def test_garbled_serpentines(length, segments, message):
+def test_snakes_that_cannot_be_drawn(length, fingers, message):
     with pytest.raises(LayoutError, match=message):
-        Serpentine.of("R", length, segments)
+        Snake("R", length, fingers)
 
 
-def test_pitch_under_the_resistor_spacing():
-    with pytest.raises(LayoutError, match="under 830 nm"):
-        Serpentine.of("R", 100, 2, pitch=820)
+@pytest.mark.parametrize("length, longest, message", [
+    (-5, 100, "length -5 um"),
+    ("long", 100, "length 'long' um"),
+    (float("nan"), 100, "length nan um"),
+    (100, 0, "longest finger 0 um"),
+    (100, None, "longest finger None um"),
+])
+def test_garbled_snakes(length, longest, message):
+    with pytest.raises(LayoutError, match=message):
+        Snake.of("R", length, longest)
 
 
-@pytest.mark.parametrize("length, longest, count", [(543, 115, 6),
-                                                    (230, 115, 2),
-                                                    (231, 115, 4),
-                                                    (1, 115, 2)])
-def test_split_gives_even_counts_within_the_longest(length, longest, count):
-    assert split(length, longest) == count
-    assert length / count <= longest
+def snake_file(path, snake, shift=0):
+    """A generated snake's poly as Magic saves it, contacts moved by shift."""
+    def line(rect):
+        return f"rect {rect.x0 // 10} {rect.y0 // 10} {rect.x1 // 10} " \
+               f"{rect.y1 // 10}"
+    box = Rect.around(0, 0, snake.width, snake.height)
+    body = Rect(box.x0, box.y0 + HEAD, box.x1, box.y1)
+    contacts = [rect.moved(shift, 0) for rect in snake.contacts()]
+    path.write_text("\n".join(["magic", "tech sky130A", "<< xpolycontact >>",
+                               *map(line, contacts), "<< xpolyres >>",
+                               line(body), "<< end >>", ""]))
+    return path
 
+
+def test_generated_snake_as_expected(tmp_path):
+    snake = Snake("R", 100000, 4)
+    check_snake(snake_file(tmp_path / "snake.mag", snake), snake)
+
+
+def test_generated_snake_with_a_moved_contact(tmp_path):
+    snake = Snake("R", 100000, 4)
+    with pytest.raises(LayoutError, match="contacts"):
+        check_snake(snake_file(tmp_path / "snake.mag", snake, 830), snake)
+
+
+def test_generated_snake_of_another_length(tmp_path):
+    path = snake_file(tmp_path / "snake.mag", Snake("R", 100000, 4))
+    with pytest.raises(LayoutError):
+        check_snake(path, Snake("R", 120000, 4))
+
+
+def test_generated_snake_missing(tmp_path):
+    with pytest.raises(LayoutError, match="does not exist"):
+        check_snake(tmp_path / "absent.mag", Snake("R", 100000, 4))
+
+
+def test_snake_overrides_for_the_generator():
+    snake = Snake("R", 322110, 8)
+    assert snake_overrides(snake) == {"l": 40.0, "nx": 8, "snake": 1,
+                                      "guard": 0, "m": 1}
+
+
+# ------------------------------------------------------------------------------
+# Resistor array
+# ------------------------------------------------------------------------------
 
 def test_array_pins_both_ends_on_top():
-    serpentines = [Serpentine.of("RA", 200, 2), Serpentine.of("RB", 400, 4)]
+    snakes = [Snake.of("RA", 200, 125), Snake.of("RB", 400, 125)]
     nets = {"RA": {"R0": "A", "R1": "B", "SUB": "VSS"},
             "RB": {"R0": "B", "R1": "C", "SUB": "VSS"}}
-    array = draw_array("array", serpentines, nets,
-                       {"RA": "segment_a", "RB": "segment_b"})
+    array = draw_array("array", snakes, nets,
+                       {"RA": "snake_a", "RB": "snake_b"})
     assert [pin.terminal for pin in array.view.pins] == \
         ["RA.R0", "RA.R1", "RB.R0", "RB.R1"]
     assert array.nets == {"RA.R0": "A", "RA.R1": "B", "RB.R0": "B",
                           "RB.R1": "C"}
     assert len({pin.rect.y1 for pin in array.view.pins}) == 1
-    assert len(array.canvas.instances) == 6
+    assert len(array.canvas.instances) == 2
 
 
-def test_array_refuses_an_end_at_the_bottom():
-    with pytest.raises(LayoutError, match="leave an end at the bottom"):
-        draw_array("array", [Serpentine.of("R", 300, 3)],
-                   {"R": {"R0": "A", "R1": "B"}}, {"R": "segment"})
+def test_array_keeps_the_pitch_between_snakes():
+    snakes = [Snake("RA", 100000, 2), Snake("RB", 100000, 4)]
+    array = draw_array("array", snakes, {"RA": {"R0": "A", "R1": "B"},
+                                         "RB": {"R0": "B", "R1": "C"}},
+                       {"RA": "snake_a", "RB": "snake_b"})
+    xs = [pin.rect.centre[0] for pin in array.view.pins]
+    assert xs == [0, PITCH, 2 * PITCH, 5 * PITCH]
+
+
+def test_array_of_no_resistor():
+    with pytest.raises(LayoutError, match="no resistor"):
+        draw_array("array", [], {}, {})
+
+
+def test_array_resistor_without_nets():
+    with pytest.raises(LayoutError, match="no nets or cell"):
+        draw_array("array", [Snake("R", 100000, 2)], {}, {"R": "snake"})
 
 
 # ------------------------------------------------------------------------------

@@ -10,10 +10,11 @@ MIRROR_P = mirror("MPBDL", ("MPB",), "MPBDR")
 PAIR     = pair_common_centroid(("P1A", "P1B"), ("P2A", "P2B"))
 
 # The resistor array lies along the top, under the MIM grid, whose bottom
-# row holds one unit of every MIM for its leg. Segments of 125 um make the
-# array as wide as the mirror row of MB, which with the grid sets the
-# cell's width, and six open rows fill that width. The longer search
-# saves about 1500 um2 over 3000 steps, at some 35 s a build.
+# row holds one unit of every MIM for its leg. Fingers of at most 123 um
+# gave the smallest cell in a sweep from 110 um to 135 um. Shorter fingers
+# widen the array, and longer ones add more height than they save in
+# width. Six open rows fill the width. The longer search saves about
+# 1500 um2 over 3000 steps, at some 35 s a build.
 RECIPE = Recipe(
     rows      = (("nmos", "pmos"),) * 6 + (
                  MIRROR_N + PAIR + ("nmos",),
@@ -23,7 +24,7 @@ RECIPE = Recipe(
     caps      = (),
     substrate = "VSS",
     resistors = ("RS1", "RS2", "RTA", "RTB", "RSH", "R1", "RA", "RB", "R2"),
-    segment   = 125.0,
+    finger    = 123.0,
     grid      = (("C2", "CV", "CB", "CR", "CB1"),
                  ("C2", "C2", "CB", "CR", "CB1"),
                  ("C2", "C2", "CB", "CR", "CB1"),

@@ -26,12 +26,17 @@ class Canvas:
     shapes:    list = field(default_factory=list)
     instances: list = field(default_factory=list)
     labels:    list = field(default_factory=list)
+    inlined:   list = field(default_factory=list)
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
 
     def place(self, cell, name, x, y, orientation="0"):
         self.instances.append((cell, name, x, y, orientation))
+
+    def inline(self, name):
+        """Flatten the placed instance name into this cell."""
+        self.inlined.append(name)
 
     def label(self, text, layer, rect, port=None):
         self.labels.append(Label(text, layer, rect, port))
@@ -50,6 +55,8 @@ class Canvas:
             lines.append(f"getcell {cell} {turn}child 0 0 parent "
                          f"{microns(x)} {microns(y)}")
             lines.append(f"identify {name}")
+        for name in self.inlined:
+            lines.append(f"flatten -doinplace {name}")
 
         # Paint
         ordered = sorted(self.shapes,

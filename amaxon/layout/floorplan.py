@@ -10,7 +10,7 @@ from amaxon.layout.arrange import (CAP_CLEARANCE, CAP_GAP, CHANNEL_GAP,
 from amaxon.layout.canvas import Canvas
 from amaxon.layout.devices import Block, BlockModel, Pin
 from amaxon.layout.mim import DUMMY
-from amaxon.layout.resistors import Serpentine, split
+from amaxon.layout.resistors import Snake
 from amaxon.layout.rows import check_fixed
 from amaxon.layout.geometry import Rect, bounding, distance
 from amaxon.layout.ring import IMPLANT, WIDTH as RING_WIDTH, draw_ring
@@ -46,8 +46,8 @@ class Recipe:
     cell is kept. Every um of wire on the nets in short costs the search
     wire_cost um2 of area.
 
-    A resistor entry in rows places the array of every resistor, each a
-    serpentine of segments no longer than segment (um), in the order of
+    A resistor entry in rows places the array of every resistor, each one
+    snake of fingers no longer than finger (um), in the order of
     resistors and then of the netlist. grid holds rows of MIM slots, from
     the bottom up, for one block of MIMs over the cell (mim.draw_grid).
     Each name sequence in fixed (rows.mirror, rows.pair_common_centroid)
@@ -68,7 +68,7 @@ class Recipe:
     short:     tuple = ()
     wire_cost: float = 0.0
     resistors: tuple = ()
-    segment:   float = 100.0
+    finger:    float = 100.0
     grid:      tuple = ()
     fixed:     tuple = ()
     fingers:   tuple = ()
@@ -199,19 +199,18 @@ def resistor_devices(recipe, subckt):
     return listed
 
 
-def serpentines(recipe, subckt):
-    """Serpentine of each resistor of the array, in array order.
+def snakes(recipe, subckt):
+    """Snake of each resistor of the array, in array order.
 
-    A resistor of m > 1 would need parallel serpentines, which the array
-    does not draw.
+    A resistor of m > 1 would need parallel snakes, which the array does
+    not draw.
     """
     found = []
     for device in resistor_devices(recipe, subckt):
         if device.count != 1:
             raise LayoutError(f"{device.name}: m = {device.count} resistors "
                               "are not drawn")
-        found.append(Serpentine.of(device.name, device.length,
-                                   split(device.length, recipe.segment)))
+        found.append(Snake.of(device.name, device.length, recipe.finger))
     return found
 
 

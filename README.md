@@ -47,6 +47,9 @@ that it uses.
 The steps of `make` can also be run on their own as `make netlists`,
 `make layout`, `make extract` and `make signoff`. Generated files are written to `build/`,
 which is never committed, and `make clean` removes it.
+`make layout` prints how many devices of each kit model every drawn cell will
+extract to, and `make extract` prints the same count from each extracted
+netlist.
 
 ## 4 Sign-off
 
