@@ -58,16 +58,20 @@ means that every check that failed is listed in `signoff/pending`, which holds
 the open items of the project with a reason for each. The report of a run is
 written to `build/signoff/pulse_ring/report.json`.
 
-The startup testbench is not part of `signoff run`. Its deck ends a run two
-rotations after the first ten rotations that are in single-pulse mode and
-over which VINT moved by at most 2 mV a rotation, or else at 42 rotations.
-The run of the extracted ring at tt ended after 22 rotations and took about
-10 minutes on one core, so the three corners and 30 mismatch samples that its
-rows need take hours. `make startup` runs them through `signoff sim` with the
-configuration `signoff/startup.toml`, and its rows stay in `signoff/pending`
-with the figures of the last such run. A copy of the deck in which the line
-`let early  = 1` reads `let early  = 0` runs every ring to 42 rotations, as
-the reference for a run that ended early.
+The startup testbench ends a run two rotations after the first ten rotations
+that are in single-pulse mode and over which VINT moved by at most 2 mV a
+rotation, or else at 42 rotations, and prints the rotations and time points
+that it ran. `signoff run` runs it at the three corners and for the 30
+mismatch samples at tt.
+
+Two studies run copies of the startup deck through `signoff sim`, outside CI.
+`python3 benches/startup/study.py convergence` runs each candidate solver
+setting and the same setting with reltol and the largest step divided by
+four, at every corner, and compares the settle count, period, stage gaps,
+spike widths and supply current. `python3 benches/startup/study.py early
+--corner ss_cold` compares a run that ended early with the same run taken to
+42 rotations, in which the line `let early  = 1` reads `let early  = 0`.
+Their runs are written to `build/study/`.
 
 ## 5 Repository
 
