@@ -20,12 +20,14 @@ cout4 out4 0 100f
 cout5 out5 0 100f
 cout6 out6 0 100f
 
-* The ring's regenerative edges need a tight tolerance. At ngspice's defaults
-* neurons fired within a tenth of a stage delay of each other, and reltol
-* 1e-4 with gear integration passed the convergence study at every corner.
+* The ring's regenerative edges need gear integration and a tolerance under
+* ngspice's default. With trapezoidal integration at reltol 1e-3 the
+* schematic ring fell into bursts with neurons 9 us apart, and gear at 1e-3
+* moved a stage gap by 0.7 % against reltol and the step divided by four.
+* Gear at 3e-4 moved no startup figure by more than 0.14 % at any corner.
 * KLU solves the same system as the default sparse solver, in about three
 * quarters of the time.
-.option reltol=1e-4 method=gear klu
+.option reltol=3e-4 method=gear klu
 
 .control
 set wr_singlescale

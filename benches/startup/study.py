@@ -30,7 +30,8 @@ JOBS      = max(1, (os.cpu_count() or 2) - 2)
 # Every copy solves with KLU, as the deck does.
 SETTINGS = {
     "tight":    (1e-4, "gear", 0.5e-6),
-    "gear":     (3e-4, "gear", 0.5e-6),
+    "medium":   (3e-4, "gear", 0.5e-6),
+    "loose":    (1e-3, "gear", 0.5e-6),
     "defaults": (1e-3, "trap", 0.5e-6),
 }
 
@@ -283,7 +284,7 @@ def main():
     if options.study == "convergence":
         passed = convergence(options.setting or sorted(SETTINGS),
                              options.corner or CORNERS, options.jobs)
-        cheapest = [name for name in ("defaults", "gear", "tight")
+        cheapest = [name for name in ("defaults", "loose", "medium", "tight")
                     if passed.get(name)]
         print(f"cheapest setting that passes: "
               f"{cheapest[0] if cheapest else 'none'}")
