@@ -1204,9 +1204,9 @@ below with their state.
        would take about 4.5 hours on two cores. About 600 Newton iterations
        are spent on each spike edge.
      - critical
-     - open: the startup testbench runs outside CI (``make startup``), and
-       its rows stay pending with the figures of the last run. The transfer
-       testbench's ring run of 30 rotations stays in CI
+     - changed: one rotation now costs 10.1 core-s at tt against 34.3 core-s
+       on the same machine, and the startup testbench is back in
+       ``signoff run`` at three corners and 30 samples (section 11)
    * - P2
      - At ss_cold the ring carried one spike from 1.9 ms for about 32
        rotations and then lost it. The seed fired once more at 8.44 ms and
@@ -1252,14 +1252,18 @@ below with their state.
        3.9 ms where the run at the default settings lost its spike. Its
        waveforms were not written, because the copied deck still ended its
        loop at 20 ms, so its edges were not checked against the definition.
-       The startup deck now runs at the tight settings, and the transfer
-       testbench still at the default ones
+       Changed: the transfer testbench's ring run now takes the startup
+       testbench's solver line, and in the sign-off run of commit 64faa35 it
+       reached B at all three corners, ff_hot included (section 11)
    * - P5
      - The dc-level loop rings: the mean of VB moves by 19.9 mV from one
        rotation to the next at tt, and VB spans 34.5 mV over seven rotations
        against the 20 mV of ``vb_ripple``.
      - major
-     - open: ``vb_ripple`` is pending
+     - changed: with the ring run at reltol 3e-4 and gear, VB spans 11.4,
+       9.2 and 13.8 mV at tt, ss_cold and ff_hot and its mean moves by 3.4,
+       4.5 and 1.3 mV, so most of the ringing came from the solver
+       (sign-off run of commit 64faa35, section 11). ``vb_ripple`` is met
    * - P6
      - The replica OTA slews CR at its 10 nA tail after power-up, so VREP
        reaches 0.8 V 0.75 ms to 1.09 ms after the ramp starts, and the ring
@@ -1349,7 +1353,9 @@ state are listed below.
        and with reltol 1e-4 it did not. The early firings of finding P4 are
        most likely numerical.
      - major
-     - changed for the startup deck, open for the transfer testbench
+     - changed: the startup deck and the transfer testbench's ring run
+       share the studied settings (section 11). The VSINGLE trials still
+       run at the default settings
    * - C6
      - No ring result has been shown to be independent of the solver's
        settings, so the loss of the spike at ss_cold, the missing restart and
@@ -1360,14 +1366,18 @@ state are listed below.
        rate moved 1.1 % between the two settings. The transfer testbench's
        ring run and the VSINGLE trials still run at the default settings, and
        a convergence check (one corner with reltol and the largest step each
-       divided by four, edges within 0.5 %) is not built
+       divided by four, edges within 0.5 %) is not built. Changed: the
+       convergence study of section 11 ran four settings at three corners,
+       and the startup deck and the ring run now use the cheapest that
+       passed. The VSINGLE trials are not covered
    * - C7
      - Six binding rows are pending in CI, and the plan's CI arithmetic is
        about 30 times too short. The inject runs and the ``second_spike``
        faults will be as long.
      - major
-     - open: no release while the rows are pending; section 5.3 of the plan
-       needs measured times
+     - changed: the startup rows run in CI, 1,074 rotations of the extracted
+       ring in 31 minutes on 8 cores (section 11). The inject runs and the
+       faults are not built yet
    * - C8
      - B from a 30-rotation run ties the transfer rows to the start-up.
      - major
@@ -1377,12 +1387,15 @@ state are listed below.
      - Cheaper simulation must keep tight tolerances and the full 45
        rotations.
      - minor
-     - open
+     - changed: the tolerance is set by the convergence study and the run
+       length by the plan's ending rule, whose early end is compared with
+       full runs (findings X1 and X3, section 11)
    * - C10
      - CB of seven units raises VB's ripple roughly as 1 / CB.
      - minor
      - measured: VB spans 34.5 mV at tt and 16.6 mV at ss_cold in the ring's
-       own run, mostly from the loop's wander (finding P5)
+       own run, mostly from the loop's wander (finding P5). At the studied
+       solver settings it spans 9.2 mV to 13.8 mV (section 11)
    * - C11
      - A neuron resting within 165 mV of its trip draws about 110 nA at
        ff_hot, against 10 nA to 30 nA below the M2 stage's step.
@@ -1394,3 +1407,358 @@ state are listed below.
        ``seed_offset_b`` comes from 30 samples (about 13 % standard error).
      - minor
      - open
+
+
+--------------------------------------------
+11  Simulation cost
+--------------------------------------------
+
+The first drawn ring cost about 70 core-s a rotation on a busy machine, so its
+startup rows ran outside CI (finding P1). The steps below bring one rotation
+of the extracted ring at tt to 10.1 core-s, 3.4 times less than the landed
+ring measured on the same machine at the same time, and put the startup
+testbench back into ``signoff run`` at three corners and 30 samples.
+
+Each cost figure comes from a 3 ms transient of the startup testbench's
+circuit at tt on the extracted ``pulse_ring``, in ngspice 45 on one thread,
+with four such runs at once on an otherwise idle machine of 8 cores. The
+cost of a rotation is the run's CPU time over the 9 rotations of SENSE in
+those 3 ms, which includes the wait before the first spike, as in section 5.3
+of *amaxon Architecture*. The time points per rotation are counted between
+the first and the last SENSE edge. The rows are listed below in the order in
+which the steps were taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Netlist and settings
+     - CPU (s)
+     - core-s per rotation
+     - accepted time points
+     - points per rotation
+     - against the landed ring
+   * - landed ring (commit 747a4df), 184 resistor segments, reltol 1e-4,
+       gear, sparse solver
+     - 309.1
+     - 34.3
+     - 12,272
+     - 1,035
+     - 1
+   * - one snake device per resistor (9)
+     - 137.9
+     - 15.3
+     - 12,233
+     - 1,032
+     - 2.24 times less
+   * - the same with KLU
+     - 104.5
+     - 11.6
+     - 12,221
+     - 1,030
+     - 2.96 times less
+   * - the same at reltol 3e-4, the setting that the convergence study chose
+     - 90.9
+     - 10.1
+     - 9,465
+     - 726
+     - 3.40 times less
+
+The rotation periods of the four runs agree within 0.1 us, so none of the
+steps changed what the ring does. The target of 15 core-s a rotation is met
+on this machine. Section 5.3 of the plan took its 70 core-s on a busier
+machine, where the landed ring ran about twice as slowly as here, and on that
+machine the same ratio gives about 21 core-s.
+
+The changes of this section are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 34 18
+
+   * - Change
+     - Plan
+     - Measured
+     - Run
+   * - Each resistor of ``ring_bias`` is one snake from Magic's generator,
+       and the extracted ring holds 9 resistor devices instead of 184
+     - one device per resistor (section 4)
+     - extracted l within 0.003 % of the schematic L for all nine. Magic
+       reads a snake as the fingers' lengths plus 1.20 um plus 0.13 um a
+       bend, from seven generator runs. ``ring_bias`` is 30,339 um2 and
+       ``pulse_ring`` 47,670 um2, against 30,783 um2 and 48,026 um2. DRC and
+       LVS pass for the three cells
+     - ``make extract``, sign-off run of commit 64faa35
+   * - No string of unit transistors is drawn as one device
+     - merge where the width bin, gate area and matching allow
+     - the models bin by length as well as width (0.5 um to 0.6 um, 1 um to
+       2 um, 2 um to 4 um, 8 um to 20.2 um), so every merged string changes
+       its bin. Each MLIM1 string of three W 0.42 um, L 0.5 um units drawn
+       as one L 1.5 um device (neuron and replica) narrowed the gain region
+       from 182, 125 and 252 mV to 98, 78 and 115 mV at tt, ss_cold and
+       ff_hot, lengthened tw from 1.56 to 1.61 td to 1.83 to 1.91 td and
+       tw_ratio to 1.134 at ss_cold, and left VSINGLE 54 mV below VSEED
+       at ss_cold. The change was taken back. Two parallel units make
+       0.84 um, past the 0.75 um edge of the first width bin, and the
+       four L 20 um units of MDN would need 80 um
+     - transfer testbench on the merged build against commit 747a4df
+   * - The ring runs at reltol 3e-4 with gear, and KLU solves the matrix
+     - reltol and step chosen by the convergence study
+     - see the study below. KLU gave the same accepted time points within
+       0.1 % and the same periods as the sparse solver
+     - convergence study, 3 ms runs above
+   * - The startup testbench ends two rotations after ten rotations that
+       meet the single-pulse definition with VINT moving at most 2 mV a
+       rotation, or at 42, and prints its rotations and time points
+     - section 8.2
+     - 21 to 25 rotations for a sample that settles, against 45 before
+     - sign-off run of commit 64faa35
+   * - The transfer testbench's ring run ends by the same rule over 14
+       rotations, at the startup testbench's solver line
+     - section 8.2
+     - 26, 27 and 28 rotations at tt, ff_hot and ss_cold, where it ran 30
+       before at every corner
+     - sign-off run of commit 64faa35
+   * - The startup testbench is in ``signoff/pulse_ring.toml``.
+       ``signoff/startup.toml`` and ``make startup`` are removed
+     - section 5.3
+     - the 33 startup runs and the three transfer runs took 31 minutes of a
+       sign-off run on 8 cores
+     - sign-off run of commit 64faa35
+   * - A port track of the neuron that lies wholly under its MIMs runs out
+       past them
+     - not specified
+     - the neuron with merged strings hid OUT, IN and SENSE under Cm, and the
+       ring's router found no via stack to them. The drawn neuron is
+       unchanged by the rule
+     - ``make layout``
+
+Steps that were tried and not kept are listed below, each measured as in the
+first table on the landed netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Step
+     - Measured
+   * - ``.option bypass=1``
+     - 255.4 s against 255.3 s at reltol 1e-4, no gain
+   * - largest step of 2 us at ngspice's defaults
+     - 109.4 s against 141.1 s, but the ring carried only 7 rotations in
+       3 ms against 9 and its spike stalled after 2.5 ms
+   * - largest step of 2 us at reltol 1e-4 with gear
+     - 249.9 s against 255.3 s, fewer accepted points and more rejected ones
+   * - merged MLIM1 strings
+     - 309.6 s and 1,277 points a rotation against 1,035, because the
+       changed neuron rotated 8 % more slowly
+
+11.1  Convergence study
+=======================
+
+``python3 benches/startup/study.py convergence`` runs each candidate
+setting and the same setting with reltol and the largest step divided by
+four, at the three corners, on the extracted ring of commit b9da8ab. The run
+with the finer setting must give the same settle count, and the period, the
+six stage gaps, the six spike widths and the supply current must each move by
+less than 0.5 %. Each figure is the median, or the mean for the current, over
+the whole rotations that both runs hold from the first OUT1 edge of their
+windows. The largest move of each setting at each corner is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Setting
+     - tt
+     - ss_cold
+     - ff_hot
+     - Verdict
+   * - reltol 1e-3, trapezoidal (ngspice's defaults)
+     - stage gap 0.748 %
+     - stage gap 1.122 %
+     - settle 11 against 10, spike width 3.274 %
+     - fails
+   * - reltol 1e-3, gear
+     - spike width 0.148 %
+     - stage gap 0.174 %
+     - spike width 0.711 %
+     - fails
+   * - reltol 3e-4, gear
+     - stage gap 0.123 %
+     - stage gap 0.077 %
+     - stage gap 0.103 %
+     - passes
+   * - reltol 1e-4, gear (the landed deck)
+     - stage gap 0.062 %
+     - stage gap 0.048 %
+     - stage gap 0.084 %
+     - passes
+
+Every setting used a largest step of 0.5 us, 0.125 us in its finer run,
+and KLU. At ngspice's defaults the startup runs at tt and ff_hot did not end
+early and ran 42 rotations. On the schematic ring at tt the defaults fell
+into bursts in which neurons 2 to 6 fired 9 us apart, and no single-pulse
+window formed (``--schematic`` run of the same study). The testbench keeps
+reltol 3e-4 with gear, which in the 3 ms runs above cost 13 % less than
+reltol 1e-4.
+
+11.2  Startup and bias rows in CI
+=================================
+
+The sign-off run of commit 64faa35 (``signoff run signoff/pulse_ring.toml``
+on 8 cores, 31 minutes, 222 core-minutes) gave the figures below. The
+startup rows of the three corners are met, and so are ``vb_ripple``,
+``seed_offset_b`` and ``folded_headroom`` at B, which the transfer
+testbench's ring run now reaches at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - rotation rate, .meas and FFT (kHz)
+     - 5.14, 5.15
+     - 4.78, 4.82
+     - 5.75, 5.75
+     - 2 to 20, met
+   * - supply current (uA)
+     - 1.148
+     - 0.793
+     - 1.640
+     - at most 2.0, met
+   * - least spike amplitude (V)
+     - 3.239
+     - 3.114
+     - 3.256
+     - at least 2.5, met
+   * - rotations to single-pulse mode, and rotations run
+     - 12, 22
+     - 14, 24
+     - 10, 23
+     - at most 30, met
+   * - VB peak to peak at B, and the spread of its mean (mV)
+     - 11.4, 3.4
+     - 9.2, 4.5
+     - 13.8, 1.3
+     - at most 20, met
+   * - seed offset DB (mV)
+     - 47.9
+     - 68.9
+     - 42.6
+     - at most 71.9, met
+   * - VB at B below the firing point, and the gain there
+     - 190.6 mV, 0.31
+     - 156.3 mV, 0.11
+     - 190.4 mV, 151.9
+     - gain at most 1, missed at ff_hot
+
+Of the 30 samples at tt, 17 settled within 30 rotations (10 to 16, median
+12), and 13 reached no single-pulse window in 42 rotations (samples 4, 7, 9,
+10, 14, 16, 18, 19, 21, 22, 24, 25 and 28). Sample 24 lost its spike at
+5.0 ms, after 11 rotations, and did not restart by the 21 ms cap. Sample 6
+settled after 13 rotations but ran to 42, because its last ten rotations
+never met the ending rule. ``single_pulse_startup`` stays pending, and the
+causes in the mismatch of the timing currents and the seed offset are the
+subject of the next issue.
+
+The runs of that sign-off that kept rotating took 10.0 to 17.2 core-s a
+rotation with eight runs at once, 12.3 on average over all startup runs, and 993 startup and 81 transfer ring
+rotations in all. The startup testbench's ``minutes`` of 31 covers its 42
+rotations at 17.2 core-s on a machine 2.5 times slower, and the transfer
+testbench's 20 covers its longest run of 421 s likewise. On two cores the
+222 core-minutes of the sign-off run take about 115 minutes, past the
+100 minutes that CI allows.
+
+11.3  Findings of the third revision
+====================================
+
+The findings of *Design review of the plan*, section 5, that concern the
+cost and the ending rule are listed below with the test or run that covers
+each and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Finding
+     - Severity
+     - Test or run that covers it
+     - State
+   * - X1
+     - A run that ends two rotations after ten regular periods can pass a
+       dying ring, and a check on periods alone can end a run too soon.
+     - critical
+     - ``python3 benches/startup/study.py early --corner ss_cold`` and
+       ``early --corner tt --samples 4`` (sample 4 fails), each against a
+       copy of the deck with ``let early  = 0``
+     - listed miss: the settle counts agree at ss_cold and at tt with
+       samples 1, 2 and 4, and every other figure within 0.5 %, but sample 3
+       at tt prints a settle count of 13 when it ends early and 12 when taken
+       to 42 rotations, and at ss_cold the FFT rate is 4.817 kHz against
+       4.784 kHz (0.70 %). Both come from the window, whose start and median
+       period, and the span of the FFT, depend on how many rotations it
+       holds. Sample 4 reaches no window either way. The runs took 406 and
+       632 CPU-s at ss_cold, 2,277 and 3,204 at tt
+   * - X3
+     - A convergence check on every edge within 0.5 % of a stage delay can
+       never pass.
+     - major
+     - convergence study of section 11.1, on the figures that the rows use,
+       at three corners
+     - built: reltol 3e-4 with gear passes, the defaults fail
+   * - X4
+     - The CI count of rotations left out the faults and jitter.
+     - major
+     - rotations printed by every ring run, CI time in the closing note
+     - built for the startup and transfer testbenches: 1,074 rotations in
+       31 minutes on 8 cores (section 11.2). The inject and jitter
+       testbenches and the faults are not built
+   * - X5
+     - A run past signoff's 30 minutes fails its row on time alone.
+     - major
+     - each ring bench's ``minutes`` against its measured run time
+     - built: startup 31 minutes against at most 12.0 minutes measured,
+       transfer 20 against 7.0. Inject is not built
+
+The figures of these runs give the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - State
+   * - Q1
+     - At ff_hot the ring settles with VB 190 mV below firing, but the gain
+       region reaches 222 mV below firing there, so the neuron's gain at B
+       is 151.9 against at most 1. Before, no B was found at ff_hot.
+     - critical
+     - open: ``gain_at_steady_state`` is pending with this figure
+   * - Q2
+     - Most of the VB ripple and wander of finding P5 came from the solver:
+       at reltol 3e-4 with gear VB spans 9.2 mV to 13.8 mV.
+     - major
+     - closed: ``vb_ripple`` is met at three corners
+   * - Q3
+     - The early end changes the rate and supply figures a little, because
+       the ring's slow state still moves after VINT holds within 2 mV: on
+       the extracted ring at tt, at reltol 1e-4, the rate moved by 0.22 %
+       and the supply current by 0.36 % against the same run taken to 42
+       rotations.
+     - minor
+     - measured: both lie inside the 0.5 % that the convergence study
+       allows, and the settle count is the same
+   * - Q4
+     - The ring's router drew metal2 spacing errors or found no access for
+       some neuron placements (the merged neuron from seeds 1 to 4 and 9 to
+       20). The build's DRC or the router stopped each build.
+     - minor
+     - open: the drawn neuron of commit 64faa35 routes clean

@@ -102,8 +102,9 @@ def simulate(name, text, corner, samples=0):
     """Run a deck copy through signoff sim. Returns (folder, CPU seconds).
 
     A folder that holds the same deck and its CPU time from an earlier
-    call is taken as it is. signoff sim exits 1 when a row goes unmet,
-    which a study expects, so only a missing waveform file fails.
+    call is taken as it is. Each run of the call takes a core of its own.
+    signoff sim exits 1 when a row goes unmet, which a study expects, so
+    only a missing waveform file fails.
     """
     folder = WORK / name
     deck = folder / "startup.spice"
@@ -116,7 +117,7 @@ def simulate(name, text, corner, samples=0):
     spent.unlink(missing_ok=True)
     deck.write_text(text)
     command = ["signoff", "sim", CONFIG, "startup", "--corner", corner,
-               "--samples", str(samples), "-j", "1",
+               "--samples", str(samples), "-j", str(1 + samples),
                "-D", f"startup_deck={deck}", "--out", str(folder / "run"),
                *SCHEMATIC]
     with open(folder / "sim.log", "w") as log:
