@@ -1672,7 +1672,9 @@ rotations in all. The startup testbench's ``minutes`` of 31 covers its 42
 rotations at 17.2 core-s on a machine 2.5 times slower, and the transfer
 testbench's 20 covers its longest run of 421 s likewise. On two cores the
 222 core-minutes of the sign-off run take about 115 minutes, past the
-100 minutes that CI allows.
+100 minutes that CI allows. A whole ``.ci/run`` on a clean clone of commit
+b9d339f, tests and build included, took 40.5 minutes on 8 cores and
+253 core-minutes, so about 127 minutes on two cores, with the same verdicts.
 
 11.3  Findings of the third revision
 ====================================
