@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -18,6 +19,7 @@ from amaxon.measure.pulses import read_wrdata                           # noqa: 
 
 DECK      = Path("benches/startup/startup.spice")
 CONFIG    = "signoff/pulse_ring.toml"
+LAYOUT    = Path("build/gds/pulse_ring.gds")
 WORK      = Path("build/study")
 RAMP_END  = 100e-6
 LEVEL     = 1.65
@@ -101,8 +103,9 @@ SCHEMATIC = []     # ["--schematic"] runs the schematics
 def simulate(name, text, corner, samples=0):
     """Run a deck copy through signoff sim. Returns (folder, CPU seconds).
 
-    A folder that holds the same deck and its CPU time from an earlier
-    call is taken as it is. Each run of the call takes a core of its own.
+    A folder that holds the CPU time of an earlier call with the same
+    deck, layout and netlist choice is taken as it is. Each run of the call
+    takes a core of its own.
     signoff sim exits 1 when a row goes unmet, which a study expects, so
     only a missing waveform file fails.
     """
@@ -110,8 +113,15 @@ def simulate(name, text, corner, samples=0):
     deck = folder / "startup.spice"
     spent = folder / "cpu_seconds"
     runs = folder / "run" / "spec" / "startup"
-    if spent.is_file() and deck.is_file() and deck.read_text() == text:
-        return runs, float(spent.read_text())
+    inputs = hashlib.sha256(text.encode())
+    inputs.update(" ".join(SCHEMATIC).encode())
+    if not SCHEMATIC:
+        if not LAYOUT.is_file():
+            raise StudyError(f"{LAYOUT} is missing (make layout)")
+        inputs.update(LAYOUT.read_bytes())
+    key = inputs.hexdigest()
+    if spent.is_file() and spent.read_text().split()[1:] == [key]:
+        return runs, float(spent.read_text().split()[0])
 
     folder.mkdir(parents=True, exist_ok=True)
     spent.unlink(missing_ok=True)
@@ -130,7 +140,7 @@ def simulate(name, text, corner, samples=0):
                          f"waveform files for {name}: see "
                          f"{folder / 'sim.log'}")
     cpu = usage.ru_utime + usage.ru_stime
-    spent.write_text(f"{cpu:.1f}\n")
+    spent.write_text(f"{cpu:.1f} {key}\n")
     return runs, cpu
 
 
