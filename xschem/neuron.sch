@@ -5,7 +5,22 @@ V {}
 S {}
 E {}
 T {Synapses, held off during the own spike} -20 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MSYN W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MSYNA W=0.42 L=14 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=MSYNB W=0.42 L=14 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 30 0 0 {name=lsa1 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 1420 -30 0 0 {name=lsb1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 0 0 0 {name=lsc1 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1420 0 0 0 {name=lsd1 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MSYNC W=0.42 L=14 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 0 {name=lsa2 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 1620 -30 0 0 {name=lsb2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 0 0 0 {name=lsc2 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1620 0 0 0 {name=lsd2 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=MSYND W=0.42 L=14 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 0 {name=lsa3 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 1820 -30 0 0 {name=lsb3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 0 0 0 {name=lsc3 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1820 0 0 0 {name=lsd3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=PB}
@@ -35,21 +50,11 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l157 sig_type=std_logic lab=S2G}
 C {lab_pin.sym} 1020 30 0 0 {name=l158 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 980 0 0 0 {name=l159 sig_type=std_logic lab=SPKB}
 C {lab_pin.sym} 1020 0 0 0 {name=l160 sig_type=std_logic lab=VSS}
-T {Leak transconductor, tail folded from NB, sink IDOWN} -20 130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 250 0 0 {name=MLTN W=0.42 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 220 0 0 {name=l17 sig_type=std_logic lab=LF}
-C {lab_pin.sym} 20 280 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 250 0 0 {name=l19 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20 250 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 250 0 0 {name=MLTD W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 280 0 0 {name=l21 sig_type=std_logic lab=LF}
-C {lab_pin.sym} 220 220 0 0 {name=l22 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 250 0 0 {name=l23 sig_type=std_logic lab=LF}
-C {lab_pin.sym} 220 250 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 250 0 0 {name=MLT W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {Leak transconductor, tail from PB, sink IDOWN} -20 130 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 250 0 0 {name=MLT W=3.5 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 280 0 0 {name=l25 sig_type=std_logic lab=LT}
 C {lab_pin.sym} 420 220 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 250 0 0 {name=l27 sig_type=std_logic lab=LF}
+C {lab_pin.sym} 380 250 0 0 {name=l27 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 420 250 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 250 0 0 {name=MLA W=0.42 L=4 nf=1 mult=8 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 280 0 0 {name=l29 sig_type=std_logic lab=VSS}
@@ -268,7 +273,7 @@ C {lab_pin.sym} 820 1470 0 0 {name=l141 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 820 1530 0 0 {name=l142 sig_type=std_logic lab=R1}
 C {lab_pin.sym} 780 1500 0 0 {name=l143 sig_type=std_logic lab=PULSE}
 C {lab_pin.sym} 820 1500 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1500 0 0 {name=MRST W=0.42 L=3.2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1500 0 0 {name=MRST W=2 L=12 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 1470 0 0 {name=l145 sig_type=std_logic lab=R1}
 C {lab_pin.sym} 1020 1530 0 0 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1500 0 0 {name=l147 sig_type=std_logic lab=NB}

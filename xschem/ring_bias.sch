@@ -406,29 +406,54 @@ C {lab_pin.sym} 980 1880 0 0 {name=l271 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1880 0 0 {name=CB model=cap_mim_m3_1 W=28 L=28 MF=7 spiceprefix=X}
 C {lab_pin.sym} 1200 1850 0 0 {name=l272 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1200 1910 0 0 {name=l273 sig_type=std_logic lab=VSS}
-T {Seed rail} -20 1960 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2080 0 0 {name=PD W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {Seed rail: VB plus R1 times the seed current less the steered copy, never below VB} -20 1960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2080 0 0 {name=PD W=2 L=8 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 0 {name=l274 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2110 0 0 {name=l275 sig_type=std_logic lab=VB1C}
 C {lab_pin.sym} -20 2080 0 0 {name=l276 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 20 2080 0 0 {name=l277 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2080 0 0 {name=PDC W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2080 0 0 {name=PDC W=2 L=8 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 2050 0 0 {name=l278 sig_type=std_logic lab=VB1C}
-C {lab_pin.sym} 220 2110 0 0 {name=l279 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 220 2110 0 0 {name=l279 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 180 2080 0 0 {name=l280 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 220 2080 0 0 {name=l281 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2080 0 0 {name=NSD W=2 L=8 nf=1 mult=7 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 2050 0 0 {name=l282 sig_type=std_logic lab=VB1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2080 0 0 {name=NSD W=2 L=8 nf=1 mult=9 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 2050 0 0 {name=l282 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 420 2110 0 0 {name=l283 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 2080 0 0 {name=l284 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 420 2080 0 0 {name=l285 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 2080 0 0 {name=R1 L=4391 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 2050 0 0 {name=l286 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 600 2050 0 0 {name=l286 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 600 2110 0 0 {name=l287 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 580 2080 0 0 {name=l288 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2080 0 0 {name=CB1 model=cap_mim_m3_1 W=28 L=28 MF=5 spiceprefix=X}
 C {lab_pin.sym} 800 2050 0 0 {name=l289 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 800 2110 0 0 {name=l290 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 2080 0 0 {name=MQ W=2 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 2050 0 0 {name=lq0a sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1020 2110 0 0 {name=lq0b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 2080 0 0 {name=lq0c sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1020 2080 0 0 {name=lq0d sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2080 0 0 {name=MQS W=2 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2050 0 0 {name=lq1a sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1220 2110 0 0 {name=lq1b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 2080 0 0 {name=lq1c sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1220 2080 0 0 {name=lq1d sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2080 0 0 {name=MQP W=2 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 2050 0 0 {name=lq2a sig_type=std_logic lab=QP}
+C {lab_pin.sym} 1420 2110 0 0 {name=lq2b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 2080 0 0 {name=lq2c sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1420 2080 0 0 {name=lq2d sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2080 0 0 {name=MPQ W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 2110 0 0 {name=lq3a sig_type=std_logic lab=QP}
+C {lab_pin.sym} 1620 2050 0 0 {name=lq3b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 2080 0 0 {name=lq3c sig_type=std_logic lab=QP}
+C {lab_pin.sym} 1620 2080 0 0 {name=lq3d sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2080 0 0 {name=MPQS W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 2110 0 0 {name=lq4a sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1820 2050 0 0 {name=lq4b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 2080 0 0 {name=lq4c sig_type=std_logic lab=QP}
+C {lab_pin.sym} 1820 2080 0 0 {name=lq4d sig_type=std_logic lab=VDD}
 T {Divider and integrator} -20 2160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 2280 0 0 {name=RA L=2035 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2250 0 0 {name=l291 sig_type=std_logic lab=SENSE}
