@@ -568,6 +568,7 @@ def bias_figures(netlist, neuron, self_firing):
     print(f"replica_error_b_mv = {abs(vrep[nearest] - fire) * 1e3:.2f}")
     print(f"vb_ripple_mv = {ripple * 1e3:.2f}")
     print(f"db_mv = {(vb1_b - vb_b) * 1e3:.2f}")
+    print(f"db_ratio = {(vb1_b - vb_b) / (fire - vb_b):.4f}")
     gain, load = bias_gain(netlist, rails, vb_b)
     print(f"gain_b = {gain:.4g}")
     print(f"vb_load_pa = {abs(load) * 1e12:.3f}")
