@@ -476,13 +476,16 @@ def clean_run(tmp_path_factory):
 def test_post_figures_of_a_clean_ring(clean_run):
     found = figures(post(clean_run))
     assert set(found) == {"settle_rotations", "fft_rate_khz", "supply_ua",
-                          "amplitude_v", "window_rotations",
+                          "amplitude_v", "gap_high", "gap_low",
+                          "window_rotations",
                           *(f"width_{name}_us" for name in OUTPUTS)}
     assert found["settle_rotations"] == 0
     assert found["fft_rate_khz"] == pytest.approx(1e-3 / PERIOD, rel=2e-3)
     assert found["supply_ua"] == pytest.approx(1e6 * (BASE + SPIKE * WIDTH / PERIOD),
                                                rel=1e-3)
     assert found["amplitude_v"] == pytest.approx(VDD, abs=1e-3)
+    assert found["gap_high"] == pytest.approx(1.0, abs=1e-4)
+    assert found["gap_low"] == pytest.approx(1.0, abs=1e-4)
     for name in OUTPUTS:
         assert found[f"width_{name}_us"] == pytest.approx(WIDTH * 1e6, abs=1e-3)
     assert found["window_rotations"] == ROTATIONS - 1

@@ -274,6 +274,23 @@ def single_pulse_window(edges, end, rotations=MIN_ROTATIONS):
     )
 
 
+def stage_gap_spread(window):
+    """(largest, least) stage gap of the window over its median stage delay.
+
+    The window's edges step from each neuron to the next, neuron 6 to
+    neuron 1 included, so the gaps between them are its stage gaps.
+    """
+    gaps = np.diff(window.times)
+    follows = window.neurons[1:] == window.neurons[:-1] % window.size + 1
+    if gaps.size == 0 or not follows.all():
+        raise MeasureError("window edges do not step from each neuron to the next")
+    if not window.stage_delay > 0:
+        raise MeasureError(f"median stage delay {window.stage_delay:.6g} s "
+                           "is not positive")
+    return (float(gaps.max() / window.stage_delay),
+            float(gaps.min() / window.stage_delay))
+
+
 def settle_rotations(window, ramp_end):
     """Whole median periods from ramp_end to the window start, at least 0."""
     ramp_end = number(ramp_end, "ramp end")

@@ -13,7 +13,7 @@ from amaxon.measure.pulses import (fft_rate, least_amplitude,           # noqa: 
                                    median_width, read_wrdata,
                                    rising_edges, sense_span,
                                    settle_rotations, single_pulse_window,
-                                   supply_current)
+                                   stage_gap_spread, supply_current)
 
 RAMP_END  = 100e-6     # s, end of the supply ramp
 THRESHOLD = 1.65       # V, VDD / 2
@@ -37,11 +37,14 @@ def figures(path):
     supply = supply_current(time, columns["ivdd"], first, last)
 
     outputs = [columns[name] for name in OUTPUTS]
+    gap_high, gap_low = stage_gap_spread(window)
     found = [
         ("settle_rotations", f"{settle_rotations(window, RAMP_END)}"),
         ("fft_rate_khz",     f"{rate * 1e-3:.4f}"),
         ("supply_ua",        f"{supply * 1e6:.4f}"),
         ("amplitude_v",      f"{least_amplitude(time, outputs, window.start, window.stop):.4f}"),
+        ("gap_high",         f"{gap_high:.4f}"),
+        ("gap_low",          f"{gap_low:.4f}"),
     ]
     for name in OUTPUTS:
         width = median_width(time, columns[name], THRESHOLD, window.start, window.stop)
