@@ -14,7 +14,8 @@ from amaxon.measure import MeasureError
 ROOT      = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "ring_bias.spice"
 SCHEMATIC = ROOT / "build" / "xschem" / "ring_bias.spice"
-DEPTH     = 0.25     # V, VB below VREP where D is checked
+DEPTH     = 0.25     # V, VB below VREP where D is clamped
+CLAMPED   = 5e-3     # V, largest D past the clamp
 SPREAD    = 0.25     # relative, catches a factor of 2
 
 
@@ -97,21 +98,43 @@ def test_seed_offset_at_a(sweep):
     assert vb1[0] - vb[0] == pytest.approx(expected, rel=SPREAD)
 
 
+def clamp_depth(lengths, counts, vrep):
+    # The seed current PD/PT of VREP / RT meets the copy NSD/NS of the
+    # steered current, which RSH turns into the depth below VREP
+    reference = lengths["RTA"] + lengths["RTB"]
+    seed = vrep * counts["PD"] / counts["PT"] / reference
+    return seed * lengths["RSH"] / (counts["NSD"] / counts["NS"])
+
+
 def fall_of_seed_offset(lengths, counts, depth):
-    # The copy NSD/NS of the steered current depth / RSH flows through R1
-    # against the seed current, while RSH drops depth below VREP
-    return (counts["NSD"] / counts["NS"] * lengths["R1"] / lengths["RSH"] - 1) * depth
+    # Below the clamp the copy of the steered current depth / RSH flows
+    # through R1 against the seed current
+    return counts["NSD"] / counts["NS"] * lengths["R1"] / lengths["RSH"] * depth
+
+
+def depth_index(vrep, vb, depth):
+    index = int(np.argmax(vb < vrep[0] - depth))
+    assert index > 0
+    return index
 
 
 def test_seed_offset_falls_with_steering(sweep):
     columns, lengths, counts = ready(sweep)
     vrep, vb, vb1 = columns["xbias.vrep"], columns["vb"], columns["vb1"]
 
-    index = int(np.argmax(vb < vrep[0] - DEPTH))
-    assert index > 0
+    index = depth_index(vrep, vb, clamp_depth(lengths, counts, vrep[0]) / 2)
     fall = (vb1[0] - vb[0]) - (vb1[index] - vb[index])
     expected = fall_of_seed_offset(lengths, counts, vrep[index] - vb[index])
     assert fall == pytest.approx(expected, rel=SPREAD)
+
+
+def test_seed_offset_clamped_past_its_depth(sweep):
+    columns, lengths, counts = ready(sweep)
+    vrep, vb, vb1 = columns["xbias.vrep"], columns["vb"], columns["vb1"]
+
+    assert clamp_depth(lengths, counts, vrep[0]) < DEPTH
+    index = depth_index(vrep, vb, DEPTH)
+    assert abs(vb1[index] - vb[index]) < CLAMPED
 
 
 def test_drop_rejects_inverted_mirror(sweep):
@@ -128,7 +151,7 @@ def test_seed_offset_rejects_swapped_sense(sweep):
     vrep, vb, vb1 = columns["xbias.vrep"], columns["vb"], columns["vb1"]
 
     # D rising with steering instead of falling
-    index = int(np.argmax(vb < vrep[0] - DEPTH))
+    index = depth_index(vrep, vb, clamp_depth(lengths, counts, vrep[0]) / 2)
     fall = (vb1[0] - vb[0]) - (vb1[index] - vb[index])
     wrong = -fall_of_seed_offset(lengths, counts, vrep[index] - vb[index])
     assert fall != pytest.approx(wrong, rel=SPREAD)
