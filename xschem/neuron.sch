@@ -5,26 +5,6 @@ V {}
 S {}
 E {}
 T {Synapses, held off during the own spike} -20 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MSYNA W=0.42 L=14 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=MSYNB W=0.42 L=14 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 0 {name=lsa1 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1420 -30 0 0 {name=lsb1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 0 0 0 {name=lsc1 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1420 0 0 0 {name=lsd1 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MSYNC W=0.42 L=14 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=lsa2 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1620 -30 0 0 {name=lsb2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 0 0 0 {name=lsc2 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1620 0 0 0 {name=lsd2 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=MSYND W=0.42 L=14 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=lsa3 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1820 -30 0 0 {name=lsb3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 0 0 0 {name=lsc3 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1820 0 0 0 {name=lsd3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MSYNSW W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 220 30 0 0 {name=l6 sig_type=std_logic lab=S1G}
@@ -50,12 +30,7 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l157 sig_type=std_logic lab=S2G}
 C {lab_pin.sym} 1020 30 0 0 {name=l158 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 980 0 0 0 {name=l159 sig_type=std_logic lab=SPKB}
 C {lab_pin.sym} 1020 0 0 0 {name=l160 sig_type=std_logic lab=VSS}
-T {Leak transconductor, tail from PB, sink IDOWN} -20 130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 250 0 0 {name=MLT W=3.5 L=12 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 280 0 0 {name=l25 sig_type=std_logic lab=LT}
-C {lab_pin.sym} 420 220 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 250 0 0 {name=l27 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 420 250 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {Leak transconductor and sink IDOWN} -20 130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 250 0 0 {name=MLA W=0.42 L=4 nf=1 mult=8 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 280 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 220 0 0 {name=l30 sig_type=std_logic lab=LT}
@@ -273,11 +248,6 @@ C {lab_pin.sym} 820 1470 0 0 {name=l141 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 820 1530 0 0 {name=l142 sig_type=std_logic lab=R1}
 C {lab_pin.sym} 780 1500 0 0 {name=l143 sig_type=std_logic lab=PULSE}
 C {lab_pin.sym} 820 1500 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1500 0 0 {name=MRST W=2 L=12 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1020 1470 0 0 {name=l145 sig_type=std_logic lab=R1}
-C {lab_pin.sym} 1020 1530 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 1500 0 0 {name=l147 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1020 1500 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {Membrane and feedback} 1180 1380 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CM model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1470 0 0 {name=l149 sig_type=std_logic lab=MEM}
@@ -285,6 +255,187 @@ C {lab_pin.sym} 1200 1530 0 0 {name=l150 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1500 0 0 {name=CFB model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1470 0 0 {name=l151 sig_type=std_logic lab=MEM}
 C {lab_pin.sym} 1400 1530 0 0 {name=l152 sig_type=std_logic lab=PULSE}
+T {Timing sources, series strings of unit devices that match the bias reference} 2200 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=MSYNA1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=lmsyna120-30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 30 0 0 {name=lmsyna12030 sig_type=std_logic lab=S1A1}
+C {lab_pin.sym} 2180 0 0 0 {name=lmsyna1-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2220 0 0 0 {name=lmsyna1200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 0 0 0 {name=MSYNA2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=lmsyna220-30 sig_type=std_logic lab=S1A1}
+C {lab_pin.sym} 2420 30 0 0 {name=lmsyna22030 sig_type=std_logic lab=S1A2}
+C {lab_pin.sym} 2380 0 0 0 {name=lmsyna2-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2420 0 0 0 {name=lmsyna2200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=MSYNA3 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 0 {name=lmsyna320-30 sig_type=std_logic lab=S1A2}
+C {lab_pin.sym} 2620 30 0 0 {name=lmsyna32030 sig_type=std_logic lab=S1A3}
+C {lab_pin.sym} 2580 0 0 0 {name=lmsyna3-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2620 0 0 0 {name=lmsyna3200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 0 0 0 {name=MSYNA4 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=lmsyna420-30 sig_type=std_logic lab=S1A3}
+C {lab_pin.sym} 2820 30 0 0 {name=lmsyna42030 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 2780 0 0 0 {name=lmsyna4-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2820 0 0 0 {name=lmsyna4200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 120 0 0 {name=MSYNB1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 90 0 0 {name=lmsynb120-30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 150 0 0 {name=lmsynb12030 sig_type=std_logic lab=S1B1}
+C {lab_pin.sym} 2180 120 0 0 {name=lmsynb1-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2220 120 0 0 {name=lmsynb1200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 120 0 0 {name=MSYNB2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 90 0 0 {name=lmsynb220-30 sig_type=std_logic lab=S1B1}
+C {lab_pin.sym} 2420 150 0 0 {name=lmsynb22030 sig_type=std_logic lab=S1B2}
+C {lab_pin.sym} 2380 120 0 0 {name=lmsynb2-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2420 120 0 0 {name=lmsynb2200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 120 0 0 {name=MSYNB3 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 90 0 0 {name=lmsynb320-30 sig_type=std_logic lab=S1B2}
+C {lab_pin.sym} 2620 150 0 0 {name=lmsynb32030 sig_type=std_logic lab=S1B3}
+C {lab_pin.sym} 2580 120 0 0 {name=lmsynb3-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2620 120 0 0 {name=lmsynb3200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 120 0 0 {name=MSYNB4 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 90 0 0 {name=lmsynb420-30 sig_type=std_logic lab=S1B3}
+C {lab_pin.sym} 2820 150 0 0 {name=lmsynb42030 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 2780 120 0 0 {name=lmsynb4-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2820 120 0 0 {name=lmsynb4200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 240 0 0 {name=MSYNC1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 210 0 0 {name=lmsync120-30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 270 0 0 {name=lmsync12030 sig_type=std_logic lab=S1C1}
+C {lab_pin.sym} 2180 240 0 0 {name=lmsync1-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2220 240 0 0 {name=lmsync1200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 240 0 0 {name=MSYNC2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 210 0 0 {name=lmsync220-30 sig_type=std_logic lab=S1C1}
+C {lab_pin.sym} 2420 270 0 0 {name=lmsync22030 sig_type=std_logic lab=S1C2}
+C {lab_pin.sym} 2380 240 0 0 {name=lmsync2-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2420 240 0 0 {name=lmsync2200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 240 0 0 {name=MSYNC3 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 210 0 0 {name=lmsync320-30 sig_type=std_logic lab=S1C2}
+C {lab_pin.sym} 2620 270 0 0 {name=lmsync32030 sig_type=std_logic lab=S1C3}
+C {lab_pin.sym} 2580 240 0 0 {name=lmsync3-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2620 240 0 0 {name=lmsync3200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 240 0 0 {name=MSYNC4 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 210 0 0 {name=lmsync420-30 sig_type=std_logic lab=S1C3}
+C {lab_pin.sym} 2820 270 0 0 {name=lmsync42030 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 2780 240 0 0 {name=lmsync4-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2820 240 0 0 {name=lmsync4200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 360 0 0 {name=MSYND1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 330 0 0 {name=lmsynd120-30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 390 0 0 {name=lmsynd12030 sig_type=std_logic lab=S1D1}
+C {lab_pin.sym} 2180 360 0 0 {name=lmsynd1-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2220 360 0 0 {name=lmsynd1200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 360 0 0 {name=MSYND2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 330 0 0 {name=lmsynd220-30 sig_type=std_logic lab=S1D1}
+C {lab_pin.sym} 2420 390 0 0 {name=lmsynd22030 sig_type=std_logic lab=S1D2}
+C {lab_pin.sym} 2380 360 0 0 {name=lmsynd2-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2420 360 0 0 {name=lmsynd2200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 360 0 0 {name=MSYND3 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 330 0 0 {name=lmsynd320-30 sig_type=std_logic lab=S1D2}
+C {lab_pin.sym} 2620 390 0 0 {name=lmsynd32030 sig_type=std_logic lab=S1D3}
+C {lab_pin.sym} 2580 360 0 0 {name=lmsynd3-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2620 360 0 0 {name=lmsynd3200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 360 0 0 {name=MSYND4 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 330 0 0 {name=lmsynd420-30 sig_type=std_logic lab=S1D3}
+C {lab_pin.sym} 2820 390 0 0 {name=lmsynd42030 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 2780 360 0 0 {name=lmsynd4-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2820 360 0 0 {name=lmsynd4200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 600 0 0 {name=MLTA1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 570 0 0 {name=lmlta120-30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 630 0 0 {name=lmlta12030 sig_type=std_logic lab=LTA1}
+C {lab_pin.sym} 2180 600 0 0 {name=lmlta1-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2220 600 0 0 {name=lmlta1200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 600 0 0 {name=MLTA2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=lmlta220-30 sig_type=std_logic lab=LTA1}
+C {lab_pin.sym} 2420 630 0 0 {name=lmlta22030 sig_type=std_logic lab=LTA2}
+C {lab_pin.sym} 2380 600 0 0 {name=lmlta2-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2420 600 0 0 {name=lmlta2200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 600 0 0 {name=MLTA3 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 570 0 0 {name=lmlta320-30 sig_type=std_logic lab=LTA2}
+C {lab_pin.sym} 2620 630 0 0 {name=lmlta32030 sig_type=std_logic lab=LTA3}
+C {lab_pin.sym} 2580 600 0 0 {name=lmlta3-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2620 600 0 0 {name=lmlta3200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 600 0 0 {name=MLTA4 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 0 {name=lmlta420-30 sig_type=std_logic lab=LTA3}
+C {lab_pin.sym} 2820 630 0 0 {name=lmlta42030 sig_type=std_logic lab=LT}
+C {lab_pin.sym} 2780 600 0 0 {name=lmlta4-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2820 600 0 0 {name=lmlta4200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 720 0 0 {name=MLTB1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 690 0 0 {name=lmltb120-30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 750 0 0 {name=lmltb12030 sig_type=std_logic lab=LTB1}
+C {lab_pin.sym} 2180 720 0 0 {name=lmltb1-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2220 720 0 0 {name=lmltb1200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 720 0 0 {name=MLTB2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 690 0 0 {name=lmltb220-30 sig_type=std_logic lab=LTB1}
+C {lab_pin.sym} 2420 750 0 0 {name=lmltb22030 sig_type=std_logic lab=LTB2}
+C {lab_pin.sym} 2380 720 0 0 {name=lmltb2-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2420 720 0 0 {name=lmltb2200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 720 0 0 {name=MLTB3 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 690 0 0 {name=lmltb320-30 sig_type=std_logic lab=LTB2}
+C {lab_pin.sym} 2620 750 0 0 {name=lmltb32030 sig_type=std_logic lab=LTB3}
+C {lab_pin.sym} 2580 720 0 0 {name=lmltb3-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2620 720 0 0 {name=lmltb3200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 720 0 0 {name=MLTB4 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 690 0 0 {name=lmltb420-30 sig_type=std_logic lab=LTB3}
+C {lab_pin.sym} 2820 750 0 0 {name=lmltb42030 sig_type=std_logic lab=LT}
+C {lab_pin.sym} 2780 720 0 0 {name=lmltb4-200 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2820 720 0 0 {name=lmltb4200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 900 0 0 {name=MRSTA1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 870 0 0 {name=lmrsta120-30 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 2220 930 0 0 {name=lmrsta12030 sig_type=std_logic lab=R1A1}
+C {lab_pin.sym} 2180 900 0 0 {name=lmrsta1-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2220 900 0 0 {name=lmrsta1200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 900 0 0 {name=MRSTA2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 0 {name=lmrsta220-30 sig_type=std_logic lab=R1A1}
+C {lab_pin.sym} 2420 930 0 0 {name=lmrsta22030 sig_type=std_logic lab=R1A2}
+C {lab_pin.sym} 2380 900 0 0 {name=lmrsta2-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2420 900 0 0 {name=lmrsta2200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 900 0 0 {name=MRSTA3 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 870 0 0 {name=lmrsta320-30 sig_type=std_logic lab=R1A2}
+C {lab_pin.sym} 2620 930 0 0 {name=lmrsta32030 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 900 0 0 {name=lmrsta3-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2620 900 0 0 {name=lmrsta3200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 1020 0 0 {name=MRSTB1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 990 0 0 {name=lmrstb120-30 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 2220 1050 0 0 {name=lmrstb12030 sig_type=std_logic lab=R1B1}
+C {lab_pin.sym} 2180 1020 0 0 {name=lmrstb1-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2220 1020 0 0 {name=lmrstb1200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1020 0 0 {name=MRSTB2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 990 0 0 {name=lmrstb220-30 sig_type=std_logic lab=R1B1}
+C {lab_pin.sym} 2420 1050 0 0 {name=lmrstb22030 sig_type=std_logic lab=R1B2}
+C {lab_pin.sym} 2380 1020 0 0 {name=lmrstb2-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2420 1020 0 0 {name=lmrstb2200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 1020 0 0 {name=MRSTB3 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 990 0 0 {name=lmrstb320-30 sig_type=std_logic lab=R1B2}
+C {lab_pin.sym} 2620 1050 0 0 {name=lmrstb32030 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 1020 0 0 {name=lmrstb3-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2620 1020 0 0 {name=lmrstb3200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 1140 0 0 {name=MRSTC1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 1110 0 0 {name=lmrstc120-30 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 2220 1170 0 0 {name=lmrstc12030 sig_type=std_logic lab=R1C1}
+C {lab_pin.sym} 2180 1140 0 0 {name=lmrstc1-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2220 1140 0 0 {name=lmrstc1200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1140 0 0 {name=MRSTC2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 1110 0 0 {name=lmrstc220-30 sig_type=std_logic lab=R1C1}
+C {lab_pin.sym} 2420 1170 0 0 {name=lmrstc22030 sig_type=std_logic lab=R1C2}
+C {lab_pin.sym} 2380 1140 0 0 {name=lmrstc2-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2420 1140 0 0 {name=lmrstc2200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 1140 0 0 {name=MRSTC3 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 1110 0 0 {name=lmrstc320-30 sig_type=std_logic lab=R1C2}
+C {lab_pin.sym} 2620 1170 0 0 {name=lmrstc32030 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 1140 0 0 {name=lmrstc3-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2620 1140 0 0 {name=lmrstc3200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 1260 0 0 {name=MRSTD1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 1230 0 0 {name=lmrstd120-30 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 2220 1290 0 0 {name=lmrstd12030 sig_type=std_logic lab=R1D1}
+C {lab_pin.sym} 2180 1260 0 0 {name=lmrstd1-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2220 1260 0 0 {name=lmrstd1200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1260 0 0 {name=MRSTD2 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 1230 0 0 {name=lmrstd220-30 sig_type=std_logic lab=R1D1}
+C {lab_pin.sym} 2420 1290 0 0 {name=lmrstd22030 sig_type=std_logic lab=R1D2}
+C {lab_pin.sym} 2380 1260 0 0 {name=lmrstd2-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2420 1260 0 0 {name=lmrstd2200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 1260 0 0 {name=MRSTD3 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2620 1230 0 0 {name=lmrstd320-30 sig_type=std_logic lab=R1D2}
+C {lab_pin.sym} 2620 1290 0 0 {name=lmrstd32030 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 1260 0 0 {name=lmrstd3-200 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2620 1260 0 0 {name=lmrstd3200 sig_type=std_logic lab=VSS}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=KICK}
 C {opin.sym} -300 80 0 0 {name=p3 lab=OUT}
