@@ -12,7 +12,7 @@ from amaxon.layout.floorplan import Drawing
 from amaxon.layout.geometry import GRID, Rect, nanometres
 from amaxon.layout.maze import (LAYERS, PITCH, WIRE, Access, Index, Router,
                                 Terminal, accesses, stub_accesses)
-from amaxon.layout.ring import IMPLANT, WIDTH as RING_WIDTH, draw_ring
+from amaxon.layout.ring import IMPLANT, WIDTH as RING_WIDTH, bridge, draw_ring
 
 # ------------------------------------------------------------------------------
 # Search costs, in pitches per node
@@ -169,6 +169,8 @@ def draw_assembly(name, subckt, recipe, folder):
         canvas.place(placement.cell.name, placement.name, placement.x,
                      placement.y, placement.orientation)
     ring = draw_ring(canvas, plan.inner)
+    for placement in placements.values():
+        bridge(canvas, plan.inner, placement.box)
 
     # Router over the whole cell
     shapes = [shape for placement in placements.values()

@@ -220,9 +220,13 @@ class Router:
             near = {item for key in buckets_of(grown)
                     for item in self.lower.get(key, ())
                     if grown.overlaps(item[0])}
+            merged = lower + [other for other, owner in near
+                              if owner == net]
             for other, owner in near:
                 if owner == net and any(other.touches(mine)
                                         for mine in lower):
+                    if notched(rect, other, merged, SPACING["metal2"]):
+                        return False
                     continue
                 dx = max(rect.x0 - other.x1, other.x0 - rect.x1, 0)
                 dy = max(rect.y0 - other.y1, other.y0 - rect.y1, 0)
@@ -497,17 +501,67 @@ class Index:
             if not all(self.clear(plane, shape, joined) for shape in mine):
                 return False
 
-            # Pieces of the stack that do not touch leave a notch
+            # Notches between pieces of the merged metal
             space = SPACING[plane]
+            merged = mine + list(joined)
             for first in mine:
-                for second in mine:
-                    if first.touches(second):
-                        continue
-                    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
-                    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
-                    if dx * dx + dy * dy < space * space:
+                for second in merged:
+                    if notched(first, second, merged, space):
                         return False
         return True
+
+
+def notched(first, second, pieces, space):
+    """True when two shapes of one metal leave a gap narrower than space.
+
+    The shapes merge through pieces, so a gap that pieces fill whole is
+    no gap. Magic checks the spacing of the merged metal, so a notch
+    between two shapes of one net breaks the rule as a gap between two
+    nets does.
+    """
+    if first.touches(second):
+        return False
+    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
+    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
+    if dx * dx + dy * dy >= space * space:
+        return False
+
+    # Gap between the two, one grid step across where it has no width
+    xs = sorted((min(first.x1, second.x1), max(first.x0, second.x0)))
+    ys = sorted((min(first.y1, second.y1), max(first.y0, second.y0)))
+    if xs[0] == xs[1]:
+        xs = [xs[0] - GRID, xs[1] + GRID]
+    if ys[0] == ys[1]:
+        ys = [ys[0] - GRID, ys[1] + GRID]
+    return not covered(Rect(xs[0], ys[0], xs[1], ys[1]), pieces)
+
+
+def covered(rect, pieces):
+    """True when the union of pieces covers all of rect."""
+    left = [rect]
+    for piece in pieces:
+        left = [part for open_rect in left
+                for part in cut(open_rect, piece)]
+        if not left:
+            return True
+    return False
+
+
+def cut(rect, piece):
+    """What is left of rect outside piece, as up to four rects."""
+    if not rect.overlaps(piece):
+        return [rect]
+    parts = []
+    if piece.x0 > rect.x0:
+        parts.append(Rect(rect.x0, rect.y0, piece.x0, rect.y1))
+    if piece.x1 < rect.x1:
+        parts.append(Rect(piece.x1, rect.y0, rect.x1, rect.y1))
+    x0, x1 = max(rect.x0, piece.x0), min(rect.x1, piece.x1)
+    if piece.y0 > rect.y0:
+        parts.append(Rect(x0, rect.y0, x1, piece.y0))
+    if piece.y1 < rect.y1:
+        parts.append(Rect(x0, piece.y1, x1, rect.y1))
+    return parts
 
 
 def bar(first, second):

@@ -12,6 +12,7 @@ WIDTH         = 600
 CONTACT       = 170
 CORNER_MARGIN = 200
 IMPLANT       = 125     # p+ implant that the GDS grows around the tap
+TAP_SPACE     = 270     # between two taps that do not merge (diff/tap.3)
 
 
 class Sides(NamedTuple):
@@ -59,3 +60,25 @@ def draw_ring(canvas, inner, width=WIDTH):
         canvas.paint("psubdiffcont", strip)
         canvas.paint("viali", strip)
     return ring
+
+
+def bridge(canvas, inner, box):
+    """Fill the gap between the ring and a cell ring that stands too close.
+
+    box is the outer edge of a cell's own p-tap ring inside inner. A side
+    of it nearer than TAP_SPACE to the ring, and not touching it, is
+    joined to the ring with tap, local interconnect and metal1 along the
+    whole side. Returns the rects painted.
+    """
+    gaps = (Rect(inner.x0, box.y0, box.x0, box.y1),
+            Rect(box.x1, box.y0, inner.x1, box.y1),
+            Rect(box.x0, inner.y0, box.x1, box.y0),
+            Rect(box.x0, box.y1, box.x1, inner.y1))
+    filled = []
+    for gap in gaps:
+        across = min(gap.width, gap.height)
+        if 0 < across < TAP_SPACE:
+            for layer in ("psubdiff", "locali", "metal1"):
+                canvas.paint(layer, gap)
+            filled.append(gap)
+    return filled
