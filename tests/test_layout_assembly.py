@@ -15,8 +15,8 @@ from amaxon.layout.built import BuiltCell, Placement, flatten, read_cell
 from amaxon.layout.canvas import Canvas
 from amaxon.layout.geometry import Rect, distance
 from amaxon.layout.maze import (SPACING, Access, Index, Router, Terminal,
-                                accesses)
-from amaxon.layout.ring import draw_ring
+                                accesses, notched, stack_shapes)
+from amaxon.layout.ring import TAP_SPACE, bridge, draw_ring
 from amaxon.netlist import NetlistError, read_netlist
 
 CASES = Path(__file__).parent / "cases" / "netlists"
@@ -186,6 +186,32 @@ def test_stacks_keep_clear_of_other_metal2():
                 assert dx * dx + dy * dy >= SPACING["metal2"] ** 2
 
 
+def test_notch_between_pieces_of_one_net():
+    low = Rect(0, 0, 400, 400)
+    high = Rect(0, 420, 400, 800)
+    assert notched(low, high, [low, high], SPACING["metal2"])
+    assert not notched(low, high, [low, high, Rect(0, 300, 400, 500)],
+                       SPACING["metal2"])
+    assert notched(low, high, [low, high, Rect(50, 300, 400, 500)],
+                   SPACING["metal2"])
+    assert not notched(low, Rect(0, 540, 400, 800), [], SPACING["metal2"])
+
+
+def test_stack_keeps_clear_of_its_own_stub():
+    # A neuron's stub rises from the via1 that the stack reuses, and the
+    # stack's via2 pad ends 135 nm short of it (met2.2 in pulse_ring)
+    via = Rect(143290, 83030, 143550, 83290)
+    own = [("via1", via),
+           ("metal2", Rect(143290, 83000, 143550, 83320)),
+           ("metal2", Rect(143320, 83320, 143520, 91000))]
+    shapes = stack_shapes((143420, 83160), (143000, 83800),
+                          (143000, 83160))
+    assert not Index(own).stack_clear(shapes, {rect for _, rect in own})
+    clear = stack_shapes((143420, 83160), (142600, 83800),
+                         (142600, 83160))
+    assert Index(own).stack_clear(clear, {rect for _, rect in own})
+
+
 # ------------------------------------------------------------------------------
 # Assembly
 # ------------------------------------------------------------------------------
@@ -206,6 +232,21 @@ def test_columns_abut_under_the_top_cell():
     assert plan.placements["xl"].orientation == "h"
     assert plan.channel == Rect(20000, 0, 28000, 20000)
     assert plan.inner == Rect(0, 0, 48000, 30000)
+
+
+@pytest.mark.parametrize("gap, filled", [(0, 0), (205, 1),
+                                         (TAP_SPACE - 5, 1),
+                                         (TAP_SPACE, 0)])
+def test_ring_bridges_a_cell_ring_too_close(gap, filled):
+    canvas = Canvas("top")
+    inner = Rect(0, 0, 48000, 30000)
+    box = Rect(gap, 20000, 40000, 30000)
+    painted = bridge(canvas, inner, box)
+    assert len(painted) == filled
+    for rect in painted:
+        assert rect == Rect(0, 20000, gap, 30000)
+        assert rect in canvas.rects("psubdiff")
+        assert rect in canvas.rects("metal1")
 
 
 def test_recipe_that_leaves_an_instance_out():
