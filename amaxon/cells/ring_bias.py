@@ -14,7 +14,9 @@ PAIR     = pair_common_centroid(("P1A", "P1B"), ("P2A", "P2B"))
 # gave the smallest cell in a sweep from 110 um to 135 um. Shorter fingers
 # widen the array, and longer ones add more height than they save in
 # width. Six open rows fill the width. The longer search saves about
-# 1500 um2 over 3000 steps, at some 35 s a build.
+# 1500 um2 over 3000 steps, at some 35 s a build. Every multi-unit device
+# outside the fixed mirror and pair rows is drawn as fingers, which keeps
+# the cell about as wide as the two neuron columns below it.
 RECIPE = Recipe(
     rows      = (("nmos", "pmos"),) * 6 + (
                  MIRROR_N + PAIR + ("nmos",),
@@ -33,5 +35,7 @@ RECIPE = Recipe(
     steps     = 20000,
     seeds     = (1, 2, 3),
     fingers   = ("PT", "PTT", "PTTC", "NT", "TT", "PF", "PFO", "PFOC", "NF",
-                 "NS", "NSD"),
+                 "NS", "NSD", "PD", "PDC", "MBC", "MPBN", "MPBC", "AFB",
+                 "AT", "VT", "MT", "TPL1", "TPL2", "TPL3", "TNI1", "TNI2",
+                 "TNI3", "TNL1", "TNL2", "TNL3"),
 )

@@ -30,6 +30,10 @@ REACH      = 2       # rows or columns that a stack's dogleg may cross
 
 # Metal3 keeps capm.11's distance from a MIM, metal4 only its own spacing
 SPACING   = {"metal1": 140, "metal2": 140, "metal3": 300, "metal4": 300}
+
+# Spacing to a cell's metal that is wider than WIDE anywhere in its piece
+WIDE         = 3000
+WIDE_SPACING = {"metal1": 280, "metal2": 280, "metal3": 400, "metal4": 400}
 CAPM_AWAY = {"metal3": 1340, "metal4": 300}
 
 LAYERS = ("metal3", "metal4")     # wires along x, wires along y
@@ -149,6 +153,15 @@ class Router:
         self.extra = defaultdict(lambda: [0] * (2 * grid.size))
         self.reserved = {}
         self.lower = defaultdict(list)
+        self.upper = defaultdict(list)
+
+        planes = {name: defaultdict(list) for name in LAYERS}
+        for layer, rect in obstacles:
+            for name in LAYERS:
+                if layer in PLANES[name]:
+                    for key in buckets_of(rect):
+                        planes[name][key].append(rect)
+        wide = {name: wide_pieces(found) for name, found in planes.items()}
 
         for layer, rect in obstacles:
             if layer == "mimcap":
@@ -157,7 +170,8 @@ class Router:
                 continue
             for index, name in enumerate(LAYERS):
                 if layer in PLANES[name]:
-                    self.block(index, rect, SPACING[name])
+                    self.block(index, rect, WIDE_SPACING[name]
+                               if rect in wide[name] else SPACING[name])
 
     # Obstacles and claims
     def block(self, layer, rect, clearance):
@@ -248,13 +262,28 @@ class Router:
         return found
 
     def unclaimed(self, net, layer, rect):
-        """True when no other net's wire comes near rect on layer."""
-        grid = self.grid
-        reach = PAD // 2 + SPACING[LAYERS[layer]]
-        for j in grid.rows(rect.y0 - reach, rect.y1 + reach):
-            for i in grid.columns(rect.x0 - reach, rect.x1 + reach):
-                if self.claims[grid.state(layer, i, j)] not in (FREE, net):
+        """True when no other net's wire comes near rect on layer.
+
+        The routed shapes are measured, not the claims of their nodes,
+        because a claim reaches a pad's width further than the wire
+        does. A bias wire one row beside a terminal's pads would
+        otherwise close every access to it.
+        """
+        space = SPACING[LAYERS[layer]]
+        grown = rect.grown(space)
+        near = {item for key in buckets_of(grown)
+                for item in self.upper.get((layer, key), ())
+                if grown.overlaps(item[0])}
+        merged = [rect] + [other for other, owner in near if owner == net]
+        for other, owner in near:
+            if owner == net:
+                if notched(rect, other, merged, space):
                     return False
+                continue
+            dx = max(rect.x0 - other.x1, other.x0 - rect.x1, 0)
+            dy = max(rect.y0 - other.y1, other.y0 - rect.y1, 0)
+            if dx * dx + dy * dy < space * space:
+                return False
         return True
 
     # Search
@@ -399,6 +428,9 @@ class Router:
             routed.shapes.append((layer, rect))
             if layer in LAYERS:
                 self.claim(routed.net, LAYERS.index(layer), rect)
+                for key in buckets_of(rect):
+                    self.upper[(LAYERS.index(layer), key)].append(
+                        (rect, routed.net))
             elif layer in ("metal2", "via1", "via2"):
                 for key in buckets_of(rect):
                     self.lower[key].append((rect, routed.net))
@@ -454,6 +486,8 @@ class Index:
                 if layer == plane or layer in PLANES.get(plane, ()):
                     for key in buckets_of(rect):
                         found[key].append(rect)
+        self.wide = {plane: wide_pieces(self.buckets[plane])
+                     for plane in SPACING if plane in self.buckets}
 
     def near(self, plane, rect, reach=None):
         grown = rect.grown(SPACING.get(plane, 0) if reach is None else reach)
@@ -469,9 +503,11 @@ class Index:
         are measured as the straight distance between them, as both rule
         decks do.
         """
-        space = SPACING[plane]
-        for other in self.near(plane, rect):
+        wide = self.wide.get(plane, ())
+        for other in self.near(plane, rect, WIDE_SPACING[plane]):
             if other not in joined:
+                space = WIDE_SPACING[plane] if other in wide \
+                    else SPACING[plane]
                 dx = max(rect.x0 - other.x1, other.x0 - rect.x1, 0)
                 dy = max(rect.y0 - other.y1, other.y0 - rect.y1, 0)
                 if dx * dx + dy * dy < space * space:
@@ -509,6 +545,24 @@ class Index:
                     if notched(first, second, merged, space):
                         return False
         return True
+
+
+def wide_pieces(buckets):
+    """Shapes that touch, through others, one wider than WIDE.
+
+    buckets holds one plane's shapes by buckets_of key.
+    """
+    todo = list({rect for rects in buckets.values() for rect in rects
+                 if min(rect.width, rect.height) > WIDE})
+    wide = set(todo)
+    while todo:
+        rect = todo.pop()
+        for key in buckets_of(rect):
+            for other in buckets.get(key, ()):
+                if other not in wide and other.touches(rect):
+                    wide.add(other)
+                    todo.append(other)
+    return wide
 
 
 def notched(first, second, pieces, space):
