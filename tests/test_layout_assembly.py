@@ -14,8 +14,9 @@ from amaxon.layout.assembly import Assembly, place
 from amaxon.layout.built import BuiltCell, Placement, flatten, read_cell
 from amaxon.layout.canvas import Canvas
 from amaxon.layout.geometry import Rect, distance
-from amaxon.layout.maze import (SPACING, Access, Index, Router, Terminal,
-                                accesses, notched, stack_shapes)
+from amaxon.layout.maze import (SPACING, WIDE_SPACING, Access, Index, Router,
+                                Routed, Terminal, accesses, notched,
+                                stack_shapes)
 from amaxon.layout.ring import TAP_SPACE, bridge, draw_ring
 from amaxon.netlist import NetlistError, read_netlist
 
@@ -210,6 +211,52 @@ def test_stack_keeps_clear_of_its_own_stub():
     clear = stack_shapes((143420, 83160), (142600, 83800),
                          (142600, 83160))
     assert Index(own).stack_clear(clear, {rect for _, rect in own})
+
+
+def stub_terminal(router, name, i, j):
+    """An access whose metal3 pad stands off the grid, halfway up a row."""
+    x, y = router.grid.x(i), router.grid.y(j)
+    shapes = (("metal3", Rect.around(x, y + 400, 500, 500)),
+              ("metal3", Rect(x - 200, y, x + 200, y + 400)),
+              ("metal3", Rect.around(x, y, 500, 500)),
+              ("via3",   Rect.around(x, y, 320, 320)),
+              ("metal4", Rect.around(x, y, 500, 500)))
+    return Terminal(name, [Access((i, j), shapes)])
+
+
+@pytest.mark.parametrize("rise, open_", [(1200, True), (1150, False)])
+def test_other_net_beside_an_access_closes_it_only_when_too_near(rise, open_):
+    # The other net's pad claims the row above the access, and used to
+    # close the access at any distance
+    router = Router(AREA, [])
+    terminal = stub_terminal(router, "a", 5, 5)
+    x, y = router.grid.x(5), router.grid.y(5)
+    router.add(Routed("B"), [("metal3", Rect.around(x, y + rise, 500, 500))])
+    assert bool(router.open_accesses("A", terminal)) == open_
+
+
+def test_stack_keeps_the_wide_spacing_from_a_wide_plate():
+    # A 100 nm sliver of a MIM's bottom plate stands 380 nm from the pad
+    # (met3.3d in pulse_ring)
+    plate = [("metal3", Rect(59250, 9180, 76390, 25000)),
+             ("via3", Rect(58930, 9180, 59250, 25000)),
+             ("metal3", Rect(58830, 9180, 58930, 25000))]
+    pad = Rect(57950, 22750, 58450, 23250)
+    assert not Index(plate).clear("metal3", pad, set())
+    assert Index(plate[:1]).clear("metal3", pad, set())
+    assert WIDE_SPACING["metal3"] > 380 >= SPACING["metal3"]
+
+
+def test_router_keeps_wires_the_wide_spacing_from_a_wide_plate():
+    # A wire that ends on the node left of the plate stops 390 nm from it
+    plate = Rect(2590, 2000, 9000, 10000)
+    router = Router(AREA, [("metal3", plate)])
+    grid = router.grid
+    for j in range(grid.ny):
+        for i in range(grid.nx):
+            if not router.blocked[grid.state(0, i, j)]:
+                end = Rect.around(grid.x(i), grid.y(j), 400, 400)
+                assert gap(end, plate) >= WIDE_SPACING["metal3"]
 
 
 # ------------------------------------------------------------------------------
