@@ -12,6 +12,7 @@ from amaxon import magic
 from amaxon.build import build
 from amaxon.cells import recipe as recipe_of
 from amaxon.census import drawn_counts, extracted_counts
+from amaxon.layout.arrange import STEPS
 from amaxon.layout.devices import (TCL_PROCEDURE, generation_script,
                                    generator_call, read_view)
 from amaxon.layout.resistors import (GENERATOR, Snake, check_snake,
@@ -196,7 +197,10 @@ def test_array_implant_meets_the_kit_deck(snake_array):
 
 def built_cell(tmp_path_factory, netlist):
     root = tmp_path_factory.mktemp("root")
-    recipe = replace(recipe_of("neuron"), caps=("mim",))
+    # The case netlists hold none of the neuron's multi-unit devices, and
+    # the default search turns a device of the grown one
+    recipe = replace(recipe_of("neuron"), caps=("mim",), fingers=(),
+                     steps=STEPS)
     drawing = build("neuron", CASES / netlist, root, recipe)
     return root, drawing
 
