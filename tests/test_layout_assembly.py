@@ -14,9 +14,10 @@ from amaxon.layout.assembly import Assembly, place
 from amaxon.layout.built import BuiltCell, Placement, flatten, read_cell
 from amaxon.layout.canvas import Canvas
 from amaxon.layout.geometry import Rect, distance
-from amaxon.layout.maze import (SPACING, Access, Index, Router, Terminal,
-                                accesses)
-from amaxon.layout.ring import draw_ring
+from amaxon.layout.maze import (SPACING, WIDE_SPACING, Access, Index, Router,
+                                Routed, Terminal, accesses, notched,
+                                stack_shapes)
+from amaxon.layout.ring import TAP_SPACE, bridge, draw_ring
 from amaxon.netlist import NetlistError, read_netlist
 
 CASES = Path(__file__).parent / "cases" / "netlists"
@@ -186,6 +187,78 @@ def test_stacks_keep_clear_of_other_metal2():
                 assert dx * dx + dy * dy >= SPACING["metal2"] ** 2
 
 
+def test_notch_between_pieces_of_one_net():
+    low = Rect(0, 0, 400, 400)
+    high = Rect(0, 420, 400, 800)
+    assert notched(low, high, [low, high], SPACING["metal2"])
+    assert not notched(low, high, [low, high, Rect(0, 300, 400, 500)],
+                       SPACING["metal2"])
+    assert notched(low, high, [low, high, Rect(50, 300, 400, 500)],
+                   SPACING["metal2"])
+    assert not notched(low, Rect(0, 540, 400, 800), [], SPACING["metal2"])
+
+
+def test_stack_keeps_clear_of_its_own_stub():
+    # A neuron's stub rises from the via1 that the stack reuses, and the
+    # stack's via2 pad ends 135 nm short of it (met2.2 in pulse_ring)
+    via = Rect(143290, 83030, 143550, 83290)
+    own = [("via1", via),
+           ("metal2", Rect(143290, 83000, 143550, 83320)),
+           ("metal2", Rect(143320, 83320, 143520, 91000))]
+    shapes = stack_shapes((143420, 83160), (143000, 83800),
+                          (143000, 83160))
+    assert not Index(own).stack_clear(shapes, {rect for _, rect in own})
+    clear = stack_shapes((143420, 83160), (142600, 83800),
+                         (142600, 83160))
+    assert Index(own).stack_clear(clear, {rect for _, rect in own})
+
+
+def stub_terminal(router, name, i, j):
+    """An access whose metal3 pad stands off the grid, halfway up a row."""
+    x, y = router.grid.x(i), router.grid.y(j)
+    shapes = (("metal3", Rect.around(x, y + 400, 500, 500)),
+              ("metal3", Rect(x - 200, y, x + 200, y + 400)),
+              ("metal3", Rect.around(x, y, 500, 500)),
+              ("via3",   Rect.around(x, y, 320, 320)),
+              ("metal4", Rect.around(x, y, 500, 500)))
+    return Terminal(name, [Access((i, j), shapes)])
+
+
+@pytest.mark.parametrize("rise, open_", [(1200, True), (1150, False)])
+def test_other_net_beside_an_access_closes_it_only_when_too_near(rise, open_):
+    # The other net's pad claims the row above the access, and used to
+    # close the access at any distance
+    router = Router(AREA, [])
+    terminal = stub_terminal(router, "a", 5, 5)
+    x, y = router.grid.x(5), router.grid.y(5)
+    router.add(Routed("B"), [("metal3", Rect.around(x, y + rise, 500, 500))])
+    assert bool(router.open_accesses("A", terminal)) == open_
+
+
+def test_stack_keeps_the_wide_spacing_from_a_wide_plate():
+    # A 100 nm sliver of a MIM's bottom plate stands 380 nm from the pad
+    # (met3.3d in pulse_ring)
+    plate = [("metal3", Rect(59250, 9180, 76390, 25000)),
+             ("via3", Rect(58930, 9180, 59250, 25000)),
+             ("metal3", Rect(58830, 9180, 58930, 25000))]
+    pad = Rect(57950, 22750, 58450, 23250)
+    assert not Index(plate).clear("metal3", pad, set())
+    assert Index(plate[:1]).clear("metal3", pad, set())
+    assert WIDE_SPACING["metal3"] > 380 >= SPACING["metal3"]
+
+
+def test_router_keeps_wires_the_wide_spacing_from_a_wide_plate():
+    # A wire that ends on the node left of the plate stops 390 nm from it
+    plate = Rect(2590, 2000, 9000, 10000)
+    router = Router(AREA, [("metal3", plate)])
+    grid = router.grid
+    for j in range(grid.ny):
+        for i in range(grid.nx):
+            if not router.blocked[grid.state(0, i, j)]:
+                end = Rect.around(grid.x(i), grid.y(j), 400, 400)
+                assert gap(end, plate) >= WIDE_SPACING["metal3"]
+
+
 # ------------------------------------------------------------------------------
 # Assembly
 # ------------------------------------------------------------------------------
@@ -206,6 +279,21 @@ def test_columns_abut_under_the_top_cell():
     assert plan.placements["xl"].orientation == "h"
     assert plan.channel == Rect(20000, 0, 28000, 20000)
     assert plan.inner == Rect(0, 0, 48000, 30000)
+
+
+@pytest.mark.parametrize("gap, filled", [(0, 0), (205, 1),
+                                         (TAP_SPACE - 5, 1),
+                                         (TAP_SPACE, 0)])
+def test_ring_bridges_a_cell_ring_too_close(gap, filled):
+    canvas = Canvas("top")
+    inner = Rect(0, 0, 48000, 30000)
+    box = Rect(gap, 20000, 40000, 30000)
+    painted = bridge(canvas, inner, box)
+    assert len(painted) == filled
+    for rect in painted:
+        assert rect == Rect(0, 20000, gap, 30000)
+        assert rect in canvas.rects("psubdiff")
+        assert rect in canvas.rects("metal1")
 
 
 def test_recipe_that_leaves_an_instance_out():
