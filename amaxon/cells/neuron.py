@@ -4,14 +4,14 @@
 
 from amaxon.layout.floorplan import Recipe
 
-# Five rows open to either kind, so that the search can balance the long
+# Seven rows open to either kind, so that the search can balance the long
 # nMOS against the many short pMOS as the schematic changes. Wire on the
 # membrane and spike nets is weighed against area, because its capacitance
 # sets how far the extracted timing lies from the schematic's. The leak
 # sink and the current limits of the pulse inverter are drawn as fingers.
 # The longer search gives a smaller cell with less wire on those nets.
 RECIPE = Recipe(
-    rows      = (("nmos", "pmos"),) * 5,
+    rows      = (("nmos", "pmos"),) * 7,
     caps      = ("CM", "mim"),
     substrate = "VSS",
     probes    = ("MEM", "SPK", "X"),
