@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from amaxon.measure.pulses import read_wrdata                           # noqa: E402
 
-NAMES     = [f"out{number}" for number in range(1, 7)] + ["sense"]
+NAMES     = [f"out{number}" for number in range(1, 7)] + ["sense", "ivdd"]
 ROTATIONS = 16     # kept from the end of the run
 PERIOD    = 250e-6  # s, longest period counted back
 
