@@ -261,6 +261,27 @@ C {lab_pin.sym} 220 1050 0 0 {name=l159 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 220 1110 0 0 {name=l160 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 1080 0 0 {name=l161 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 1080 0 0 {name=l162 sig_type=std_logic lab=VSS}
+T {Start-up, off once VREP nears its level} 380 990 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1080 0 0 {name=SP1 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1050 0 0 {name=lsu1a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1110 0 0 {name=lsu1b sig_type=std_logic lab=SUP}
+C {lab_pin.sym} 380 1080 0 0 {name=lsu1c sig_type=std_logic lab=PB}
+C {lab_pin.sym} 420 1080 0 0 {name=lsu1d sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1080 0 0 {name=SP2 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1050 0 0 {name=lsu2a sig_type=std_logic lab=SUP}
+C {lab_pin.sym} 620 1110 0 0 {name=lsu2b sig_type=std_logic lab=SU}
+C {lab_pin.sym} 580 1080 0 0 {name=lsu2c sig_type=std_logic lab=PB}
+C {lab_pin.sym} 620 1080 0 0 {name=lsu2d sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1080 0 0 {name=SD W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1050 0 0 {name=lsu3a sig_type=std_logic lab=SU}
+C {lab_pin.sym} 820 1110 0 0 {name=lsu3b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 1080 0 0 {name=lsu3c sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 820 1080 0 0 {name=lsu3d sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1080 0 0 {name=SI W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 1050 0 0 {name=lsu4a sig_type=std_logic lab=AD2}
+C {lab_pin.sym} 1020 1110 0 0 {name=lsu4b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1080 0 0 {name=lsu4c sig_type=std_logic lab=SU}
+C {lab_pin.sym} 1020 1080 0 0 {name=lsu4d sig_type=std_logic lab=VSS}
 T {Reference current, VREP over RT} -20 1160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1280 0 0 {name=VI1 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l163 sig_type=std_logic lab=VD}
