@@ -62,6 +62,22 @@ if (rotations ge 11) and (ended lt cap)
   echo "rate_khz = $&rate_khz"
 end
 
+* VREP start, from the ramp's end to the sample after the last one more
+* than 5 mV from VREP at the end of the run. The end value stands for the
+* settled level, because the replica loop settles within a rotation and the
+* run ends at least ten rotations after the ramp.
+let ramp_end = 100u
+let vrep     = v(xdut.xbias.vrep)
+let settled  = vrep[length(vrep) - 1]
+let away     = abs(vrep - settled) gt 5m
+let outside  = vecmax(away * vector(length(vrep)))
+let reached  = time[outside + 1]
+let vrep_start_ms = 0
+if reached gt ramp_end
+  let vrep_start_ms = (reached - ramp_end) * 1e3
+end
+echo "vrep_start_ms = $&vrep_start_ms"
+
 * Waveforms for the post script
 let out1  = v(out1)
 let out2  = v(out2)
