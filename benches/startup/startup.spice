@@ -62,21 +62,22 @@ if (rotations ge 11) and (ended lt cap)
   echo "rate_khz = $&rate_khz"
 end
 
-* VREP start, from the ramp's end to the sample after the last one more
-* than 5 mV from VREP at the end of the run. The end value stands for the
-* settled level, because the replica loop settles within a rotation and the
-* run ends at least ten rotations after the ramp.
-let ramp_end = 100u
-let vrep     = v(xdut.xbias.vrep)
-let settled  = vrep[length(vrep) - 1]
-let away     = abs(vrep - settled) gt 5m
-let outside  = vecmax(away * vector(length(vrep)))
-let reached  = time[outside + 1]
-let vrep_start_ms = 0
-if reached gt ramp_end
-  let vrep_start_ms = (reached - ramp_end) * 1e3
+* VREP start, from the ramp's end to the first sample within 5 mV of
+* VREP's mean over the last ten rotations. Each spike of the ring moves VREP
+* by about 12 mV peak to peak on the extracted ring, so the figure takes the
+* first entry into the band and not the last exit from it.
+if (rotations ge 11) and (ended lt cap)
+  let ramp_end = 100u
+  meas tran vrep_settled avg v(xdut.xbias.vrep) from=$&tfirst to=$&tlast
+  let vrep    = v(xdut.xbias.vrep)
+  let count   = length(vrep)
+  let inside  = (abs(vrep - vrep_settled) le 5m) and (time gt ramp_end)
+  let entered = vecmin(inside * vector(count) + (1 - inside) * count)
+  if entered lt count
+    let vrep_start_ms = (time[entered] - ramp_end) * 1e3
+    echo "vrep_start_ms = $&vrep_start_ms"
+  end
 end
-echo "vrep_start_ms = $&vrep_start_ms"
 
 * Waveforms for the post script
 let out1  = v(out1)
