@@ -37,10 +37,12 @@ SETTLE_TURNS = 2           # rotations after the kick before the mean
 MEAN_TURNS   = 5           # rotations of the mean of SENSE
 PERIOD_LIMIT = 0.05        # largest spread of the open ring's periods
 
-# Closed ring to B, as in the transfer testbench
+# Closed ring to B, as in the transfer testbench but for 42 rotations without
+# the early end. At ss_cold VB still fell by 1.5 mV a rotation after 29
+# rotations while VINT held within 1 mV, which the early end would pass.
 RAMP_UP      = 100e-6      # s, supply ramp of the ring
-RING_COUNT   = 30
-RING_STOP    = 10e-3       # s
+RING_COUNT   = 42
+RING_STOP    = 12e-3       # s
 RING_STEP    = 0.5e-6
 WINDOW_COUNT = 7
 SETTLE_LIMIT = 10e-3       # V
@@ -206,7 +208,7 @@ let step   = {RING_STEP}
 let cap    = {RING_STOP}
 let most   = {RING_COUNT}
 let window = {2 * WINDOW_COUNT}
-let early  = 1
+let early  = 0
 source {RING_RUN}
 echo "rotations = $&rotations"
 let sense = v(xdut.sense)
@@ -230,16 +232,35 @@ wrdata ring.txt {" ".join(OUTPUTS)} sense vb vb1 vint
     if window is None:
         return None
     inside = time >= window.start
-    found = {name: settled_window(time[inside], columns[name][inside],
-                                  window.period, WINDOW_COUNT, SETTLE_LIMIT)[0]
-             for name in ("vb", "vb1", "vint", "sense")}
+    try:
+        found = {name: settled_window(time[inside], columns[name][inside],
+                                      window.period, WINDOW_COUNT, SETTLE_LIMIT)[0]
+                 for name in ("vb", "vb1", "vint")}
+    except MeasureError as error:
+        print(f"ring at B: {error}", file=sys.stderr)
+        return None
+
+    # SENSE over whole rotations of the last window
+    sense = rising_edges(time, columns["sense"], LEVEL)
+    if sense.size <= WINDOW_COUNT:
+        print(f"ring at B: {sense.size} SENSE edges", file=sys.stderr)
+        return None
+    found["sense"] = mean_between(time, columns["sense"], sense[-WINDOW_COUNT - 1],
+                                  sense[-1])
     found["period"] = window.period
     return found
 
 
-def bias_response(netlist, vint):
-    """SENSE level that holds VINT at vint, and the responses from SENSE
-    to VB and to VB1 there."""
+def bias_response(netlist, steady):
+    """SENSE level that holds VINT at B, and the responses from SENSE to VB
+    and to VB1 there.
+
+    The operating points start from B's levels. From ngspice's own first
+    guess the xhigh_po model overflowed at ss_cold and gmin stepping
+    recovered, which the run counts as an error.
+    """
+    vint = steady["vint"]
+
     def deck(name, sense, analysis):
         simulate(name, f"""* bias response
 .include {HEADER}
@@ -248,6 +269,7 @@ vdd   vdd 0 {VDD}
 ibias vdd ibias {IBIAS}
 vsense sense 0 dc {sense} ac 1
 xbias ibias sense vb vb1 nb pb vint vdd 0 ring_bias
+.nodeset v(vint)={vint} v(vb)={steady["vb"]} v(vb1)={steady["vb1"]}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -360,7 +382,7 @@ def main():
         return
 
     # Bias part at B
-    sense, frequency, to_vb, to_vb1 = bias_response(NETLIST, steady["vint"])
+    sense, frequency, to_vb, to_vb1 = bias_response(NETLIST, steady)
     share = float((to_vb1[0] / to_vb[0]).real)
     print(f"bias_sense_v = {sense:.4f}")
     print(f"bias_dc_gain = {to_vb[0].real:.5g}")
