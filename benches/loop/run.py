@@ -31,6 +31,7 @@ REPLICA_BAND = (1.0, 1e8)  # Hz
 BIAS_BAND    = (0.1, 1e6)  # Hz
 AC_POINTS    = 40          # a decade
 VB_STEP      = 5e-3        # V, either side of B on the neurons' VB
+VINT_LIMIT   = 2e-3        # V, VINT of the bias run against B's
 KICK_START   = 20e-6       # s
 KICK_WIDTH   = 2.0         # stage delays
 SETTLE_TURNS = 2           # rotations after the kick before the mean
@@ -255,9 +256,9 @@ def bias_response(netlist, steady):
     """SENSE level that holds VINT at B, and the responses from SENSE to VB
     and to VB1 there.
 
-    The operating points start from B's levels. From ngspice's own first
-    guess the xhigh_po model overflowed at ss_cold and gmin stepping
-    recovered, which the run counts as an error.
+    The operating point starts from B's levels and skips ngspice's first
+    direct iteration, which overflowed the xhigh_po model at ss_cold before
+    gmin stepping recovered, and the run counts that as an error.
     """
     vint = steady["vint"]
 
@@ -270,6 +271,7 @@ ibias vdd ibias {IBIAS}
 vsense sense 0 dc {sense} ac 1
 xbias ibias sense vb vb1 nb pb vint vdd 0 ring_bias
 .nodeset v(vint)={vint} v(vb)={steady["vb"]} v(vb1)={steady["vb1"]}
+.option noopiter
 .control
 set wr_singlescale
 set wr_vecnames
@@ -278,14 +280,8 @@ set wr_vecnames
 .end
 """)
 
-    # Divider ratio from one operating point
-    deck("divider", 2 * vint, "op\nprint v(vint)")
-    printed = re.search(r"^v\(vint\)\s*=\s*(\S+)", (WORK / "divider.out").read_text(),
-                        re.MULTILINE)
-    if printed is None:
-        raise BenchError("no VINT in the divider run")
-    sense = vint * 2 * vint / float(printed.group(1))
-
+    # RA and RB are drawn alike, so SENSE at twice VINT holds VINT
+    sense = 2 * vint
     low, high = BIAS_BAND
     deck("bias", sense, f"""op
 print v(vint) v(vb) v(vb1)
@@ -295,6 +291,13 @@ let tim = imag(v(vb))
 let ure = real(v(vb1))
 let uim = imag(v(vb1))
 wrdata bias.txt tre tim ure uim""")
+    printed = re.search(r"^v\(vint\)\s*=\s*(\S+)", (WORK / "bias.out").read_text(),
+                        re.MULTILINE)
+    if printed is None:
+        raise BenchError("no VINT in the bias run")
+    if abs(float(printed.group(1)) - vint) > VINT_LIMIT:
+        raise BenchError(f"SENSE at {sense:.4f} V holds VINT at {printed.group(1)} V, "
+                         f"not {vint:.4f} V")
     frequency, vb = read_response(WORK / "bias.txt")
     _, vb1 = read_response(WORK / "bias.txt", "ure", "uim")
     return sense, frequency, vb, vb1
