@@ -338,8 +338,8 @@ wrdata open_{tag}.txt {" ".join(OUTPUTS)} sense
               f"to {periods.max() * 1e6:.2f} us", file=sys.stderr)
         return None
     for name in OUTPUTS:
-        count = np.count_nonzero((rising_edges(time, columns[name], LEVEL) > edges[first])
-                                 & (rising_edges(time, columns[name], LEVEL) <= edges[last]))
+        fired = rising_edges(time, columns[name], LEVEL)
+        count = np.count_nonzero((fired > edges[first]) & (fired <= edges[last]))
         if count != MEAN_TURNS:
             print(f"open ring {tag}: {name} fired {count} times in "
                   f"{MEAN_TURNS} rotations", file=sys.stderr)
