@@ -213,7 +213,7 @@ C {lab_pin.sym} 220 890 0 0 {name=l121 sig_type=std_logic lab=AD2}
 C {lab_pin.sym} 220 950 0 0 {name=l122 sig_type=std_logic lab=AT}
 C {lab_pin.sym} 180 920 0 0 {name=l123 sig_type=std_logic lab=VTH}
 C {lab_pin.sym} 220 920 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 920 0 0 {name=AT W=0.42 L=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 920 0 0 {name=AT W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 890 0 0 {name=l125 sig_type=std_logic lab=AT}
 C {lab_pin.sym} 420 950 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 920 0 0 {name=l127 sig_type=std_logic lab=NB}
@@ -248,9 +248,13 @@ C {lab_pin.sym} 1620 890 0 0 {name=l149 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 950 0 0 {name=l150 sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1580 920 0 0 {name=l151 sig_type=std_logic lab=AD2}
 C {lab_pin.sym} 1620 920 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 920 0 0 {name=CR model=cap_mim_m3_1 W=28 L=28 MF=3 spiceprefix=X}
-C {lab_pin.sym} 1800 890 0 0 {name=l153 sig_type=std_logic lab=AOUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 920 0 0 {name=CR model=cap_mim_m3_1 W=28 L=28 MF=5 spiceprefix=X}
+C {lab_pin.sym} 1800 890 0 0 {name=l153 sig_type=std_logic lab=CRZ}
 C {lab_pin.sym} 1800 950 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 920 0 0 {name=RZ L=40.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 890 0 0 {name=lrz1 sig_type=std_logic lab=AOUT}
+C {lab_pin.sym} 2000 950 0 0 {name=lrz2 sig_type=std_logic lab=CRZ}
+C {lab_pin.sym} 1980 920 0 0 {name=lrz3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1080 0 0 {name=AF W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 0 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1110 0 0 {name=l156 sig_type=std_logic lab=VREP}
@@ -438,7 +442,7 @@ C {lab_pin.sym} 220 2050 0 0 {name=l278 sig_type=std_logic lab=VB1C}
 C {lab_pin.sym} 220 2110 0 0 {name=l279 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 180 2080 0 0 {name=l280 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 220 2080 0 0 {name=l281 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2080 0 0 {name=NSD W=2 L=8 nf=1 mult=9 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2080 0 0 {name=NSD W=2 L=8 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 2050 0 0 {name=l282 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 420 2110 0 0 {name=l283 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 2080 0 0 {name=l284 sig_type=std_logic lab=NF}
@@ -447,7 +451,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 2080 0 0 {name=R1 L=4391 model=res_xh
 C {lab_pin.sym} 600 2050 0 0 {name=l286 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 600 2110 0 0 {name=l287 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 580 2080 0 0 {name=l288 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2080 0 0 {name=CB1 model=cap_mim_m3_1 W=28 L=28 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2080 0 0 {name=CB1 model=cap_mim_m3_1 W=28 L=28 MF=3 spiceprefix=X}
 C {lab_pin.sym} 800 2050 0 0 {name=l289 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 800 2110 0 0 {name=l290 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 2080 0 0 {name=MQ W=2 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -461,7 +465,7 @@ C {lab_pin.sym} 1220 2110 0 0 {name=lq1b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 2080 0 0 {name=lq1c sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1220 2080 0 0 {name=lq1d sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 2080 0 0 {name=MQP W=2 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 2050 0 0 {name=lq2a sig_type=std_logic lab=QP}
+C {lab_pin.sym} 1420 2050 0 0 {name=lq2a sig_type=std_logic lab=QPC}
 C {lab_pin.sym} 1420 2110 0 0 {name=lq2b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 2080 0 0 {name=lq2c sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1420 2080 0 0 {name=lq2d sig_type=std_logic lab=VSS}
@@ -471,10 +475,20 @@ C {lab_pin.sym} 1620 2050 0 0 {name=lq3b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 2080 0 0 {name=lq3c sig_type=std_logic lab=QP}
 C {lab_pin.sym} 1620 2080 0 0 {name=lq3d sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2080 0 0 {name=MPQS W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 2110 0 0 {name=lq4a sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1820 2110 0 0 {name=lq4a sig_type=std_logic lab=QSC}
 C {lab_pin.sym} 1820 2050 0 0 {name=lq4b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2080 0 0 {name=lq4c sig_type=std_logic lab=QP}
 C {lab_pin.sym} 1820 2080 0 0 {name=lq4d sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 2080 0 0 {name=MQPC W=2 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 2050 0 0 {name=lqc00 sig_type=std_logic lab=QP}
+C {lab_pin.sym} 2020 2110 0 0 {name=lqc01 sig_type=std_logic lab=QPC}
+C {lab_pin.sym} 1980 2080 0 0 {name=lqc02 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 2020 2080 0 0 {name=lqc03 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2080 0 0 {name=MPQSC W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 2110 0 0 {name=lqc10 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 2220 2050 0 0 {name=lqc11 sig_type=std_logic lab=QSC}
+C {lab_pin.sym} 2180 2080 0 0 {name=lqc12 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 2220 2080 0 0 {name=lqc13 sig_type=std_logic lab=VDD}
 T {Divider and integrator} -20 2160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 2280 0 0 {name=RA L=2035 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2250 0 0 {name=l291 sig_type=std_logic lab=SENSE}
