@@ -164,6 +164,8 @@ def split_follower(netlist):
 
 def replica_loop(netlist, tag, vint):
     """Return ratio of the replica loop broken at AF's gate."""
+    # The default solver settles the extracted cell at ss_cold in a false
+    # operating point with VREP near 20 kV, and KLU finds the true one
     copy = WORK / f"ring_bias_{tag}.spice"
     copy.write_text(split_follower(netlist) + "\n")
     low, high = REPLICA_BAND
@@ -175,6 +177,7 @@ ibias vdd ibias {IBIAS}
 vsense sense 0 0
 vint  vint 0 {vint}
 xbias ibias sense vb vb1 nb pb vint vdd 0 ring_bias
+.option klu
 .control
 op
 print v(xbias.vrep) v(xbias.aout)
