@@ -164,12 +164,15 @@ def split_follower(netlist):
 
 def replica_loop(netlist, tag, vint):
     """Return ratio of the replica loop broken at AF's gate."""
-    # The default solver settles the extracted cell at ss_cold in a false
-    # operating point with VREP near 20 kV, and KLU finds the true one
     copy = WORK / f"ring_bias_{tag}.spice"
     copy.write_text(split_follower(netlist) + "\n")
     low, high = REPLICA_BAND
-    simulate(f"replica_{tag}", f"""* replica loop break
+
+    # The default solver can settle the extracted cell at ss_cold in a false
+    # operating point with VREP near 20 kV. KLU then finds the true one, but
+    # at tt it overflows in the sweep, so it is taken only as the second try.
+    for solver in ("", ".option klu"):
+        simulate(f"replica_{tag}", f"""* replica loop break
 .include {HEADER}
 .include {copy.name}
 vdd   vdd 0 {VDD}
@@ -177,7 +180,7 @@ ibias vdd ibias {IBIAS}
 vsense sense 0 0
 vint  vint 0 {vint}
 xbias ibias sense vb vb1 nb pb vint vdd 0 ring_bias
-.option klu
+{solver}
 .control
 op
 print v(xbias.vrep) v(xbias.aout)
@@ -191,6 +194,15 @@ wrdata replica_{tag}.txt tre tim
 .endc
 .end
 """)
+        printed = re.search(r"^v\(xbias\.vrep\)\s*=\s*(\S+)",
+                            (WORK / f"replica_{tag}.out").read_text(), re.MULTILINE)
+        if printed is None:
+            raise BenchError(f"replica_{tag} printed no VREP")
+        if 0.0 < float(printed.group(1)) < VDD:
+            break
+    else:
+        raise BenchError(f"replica_{tag}: no operating point with VREP inside the rails")
+
     return read_response(WORK / f"replica_{tag}.txt")
 
 
