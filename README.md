@@ -62,7 +62,16 @@ The startup testbench ends a run two rotations after the first ten rotations
 that are in single-pulse mode and over which VINT moved by at most 2 mV a
 rotation, or else at 42 rotations, and prints the rotations and time points
 that it ran. `signoff run` runs it at the three corners and for the 30
-mismatch samples at tt.
+mismatch samples at tt. It also prints the largest and the least stage gap of
+the single-pulse window over its median, and the time that VREP takes to
+settle after the supply ramp.
+
+The loop testbench breaks the replica loop at the gate of its follower on
+the extracted `ring_bias` and sweeps it in `.ac`, and it measures the
+dc-level loop in two parts, the bias network from SENSE to VB in `.ac` and
+the ring's change of the mean of SENSE with VB in two transient runs of six
+extracted neurons. It prints the crossover and phase margin of the replica
+loop and the gain and gain margin of the dc-level loop at each corner.
 
 Two studies run copies of the startup deck through `signoff sim`, outside CI.
 `python3 benches/startup/study.py convergence` runs each candidate solver
