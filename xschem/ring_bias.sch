@@ -213,7 +213,7 @@ C {lab_pin.sym} 220 890 0 0 {name=l121 sig_type=std_logic lab=AD2}
 C {lab_pin.sym} 220 950 0 0 {name=l122 sig_type=std_logic lab=AT}
 C {lab_pin.sym} 180 920 0 0 {name=l123 sig_type=std_logic lab=VTH}
 C {lab_pin.sym} 220 920 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 920 0 0 {name=AT W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 920 0 0 {name=AT W=0.42 L=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 890 0 0 {name=l125 sig_type=std_logic lab=AT}
 C {lab_pin.sym} 420 950 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 920 0 0 {name=l127 sig_type=std_logic lab=NB}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 1620 890 0 0 {name=l149 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 950 0 0 {name=l150 sig_type=std_logic lab=AOUT}
 C {lab_pin.sym} 1580 920 0 0 {name=l151 sig_type=std_logic lab=AD2}
 C {lab_pin.sym} 1620 920 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 920 0 0 {name=CR model=cap_mim_m3_1 W=28 L=28 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 920 0 0 {name=CR model=cap_mim_m3_1 W=28 L=28 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1800 890 0 0 {name=l153 sig_type=std_logic lab=CRZ}
 C {lab_pin.sym} 1800 950 0 0 {name=l154 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 920 0 0 {name=RZ L=40.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}

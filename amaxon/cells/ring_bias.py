@@ -31,7 +31,7 @@ RECIPE = Recipe(
                  ("C2", "C2", "CB", "CB1", "CR"),
                  ("C2", "C2", "CB", "CB1", "CR"),
                  ("C2", "C2", "CB", "CB", "CR"),
-                 ("C2", None, "CB", "CB", "CR")),
+                 ("C2", None, "CB", "CB", None)),
     steps     = 20000,
     seeds     = (1, 2, 3),
     fingers   = ("PT", "PTT", "PTTC", "NT", "TT", "PF", "PFO", "PFOC", "NF",
