@@ -24,9 +24,11 @@ FIGURES  = ([f"{name}{index}_na" for name in CURRENTS for index in (1, 2)]
             + ["fire1_v", "fire2_v", "fire_match_mv", "pb_v", "nb_v"])
 
 VB_B        = 0.74    # V, the deck's VB
-SYNAPSE_L   = 14      # um, each of MSYNA to MSYND
+SYNAPSE_L   = 4       # um, each unit of the strings MSYNA to MSYND
 SYNAPSE_W   = 0.42    # um
-HAND_SPREAD = 0.05    # relative, four-device op against the deck's ISYN
+STRINGS     = 4       # strings in parallel
+UNITS       = 4       # units in series in each string
+HAND_SPREAD = 0.05    # relative, op of the strings against the deck's ISYN
 
 NAME = re.compile(r"[a-z_]\w*")
 
@@ -161,13 +163,16 @@ def test_nominal_vb_under_firing_point(nominal):
     assert 0.17 < figures["fire1_v"] - VB_B < 0.21
 
 
-def test_nominal_synapse_against_four_sources(nominal):
+def test_nominal_synapse_against_its_strings(nominal):
     figures = figures_of(nominal)
     _, work, models = nominal
-    sources = "".join(
-        f"xmsyn{index} s1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 "
-        f"L={SYNAPSE_L} W={SYNAPSE_W} nf=1 m=1\n" for index in range(4))
-    hand = simulate(work, "synapse", f"""* four synapse sources at the deck's PB
+    sources = ""
+    for string in range(STRINGS):
+        nodes = ["vdd"] + [f"n{string}{unit}" for unit in range(1, UNITS)] + ["s1"]
+        for unit in range(UNITS):
+            sources += (f"xmsyn{string}{unit} {nodes[unit + 1]} pb {nodes[unit]} vdd "
+                        f"sky130_fd_pr__pfet_g5v0d10v5 L={SYNAPSE_L} W={SYNAPSE_W} nf=1 m=1\n")
+    hand = simulate(work, "synapse", f"""* synapse strings at the deck's PB
 .lib {models} tt
 .temp 27
 vdd vdd 0 3.3
@@ -180,5 +185,5 @@ print source_na
 .endc
 .end
 """)
-    assert hand is not None and "source_na" in hand, f"four-device op failed (log in {work})"
+    assert hand is not None and "source_na" in hand, f"op of the strings failed (log in {work})"
     assert hand["source_na"] == pytest.approx(figures["isyn1_na"], rel=HAND_SPREAD)
