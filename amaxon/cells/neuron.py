@@ -17,7 +17,7 @@ RECIPE = Recipe(
     probes    = ("MEM", "SPK", "X"),
     turn      = 6.0,
     short     = ("MEM", "SPKB", "PULSE", "X", "SPK", "Z1", "Z0", "S1G",
-                 "S2G"),
+                 "S2G", "S1", "R1"),
     steps     = 12000,
     wire_cost = 8.0,
     reachable = True,
