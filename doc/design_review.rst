@@ -1764,3 +1764,109 @@ The figures of these runs give the findings below.
        20). The build's DRC or the router stopped each build.
      - minor
      - open: the drawn neuron of commit 64faa35 routes clean
+
+
+--------------------------------------------
+12  Start-up in every sample
+--------------------------------------------
+
+The changes below aim at single-pulse start-up in every mismatch sample. They
+follow *Design review of the plan*, section 5, finding X2, and *amaxon
+Architecture*, section 3, which ask for a seed offset of about zero at B and
+for timing currents whose mismatch moves td or tw by at most 5 % (one sigma).
+Schematic runs are ngspice decks on the kit's models at the three corners,
+extracted runs are ``signoff sim`` on the extracted cells, and each run names
+its commit.
+
+12.1  Changes
+=============
+
+The changes made against the plan are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 34 18
+
+   * - Change
+     - Plan
+     - Measured
+     - Run
+   * - The seed current meets a copy of the steered current (NSD, eight
+       units against NF's seven) at node Q, and only the remainder, never
+       less than nothing, is passed through R1 from VB1 to VB and drawn back
+       out of VB (MQ, MQP with cascode MQPC, MPQ, MPQS with cascode MPQSC,
+       MQS). D is R1 times that remainder, so it falls from DA to zero at a
+       knee 155 mV to 170 mV below VREP and stays at zero below it. VB1 is VB
+       filtered by R1 and CB1 (three units, 0.15 ms)
+     - D as its own current less a copy of the steered current through the
+       same resistor, within 0.1 dV of zero at B
+     - the linear fall left DB at 47.9, 68.9 and 42.6 mV at B, and VB1 at
+       B only 5 mV below the seed's self-firing point at tt. With the clamp,
+       D over the depth below VREP is 0.002, 0.006 and 0.001 under the
+       SENSE train of the ring, and DA is 241, 256 and 230 mV
+     - schematic bias runs of commit 0d36271 under the SENSE train and a DC
+       sweep of VINT
+   * - The two copies of the remainder are cascoded
+     - not specified
+     - without the cascodes MPQS sourced 8.28 nA against 7.49 nA in MQS at
+       A, because their drains sat 1.1 V and 1.6 V away from their diodes,
+       and VB at A lay 17.8, 18.4 and 17.1 mV above VREP. With them it lies
+       1.8, 1.5 and 2.3 mV below
+     - schematic DC sweep, commits ce1c2e0 and 0d36271 (finding R4)
+   * - Each timing current is drawn as series strings of the bias
+       reference's own unit, W 0.42 um and L 4 um: ISYN four strings of
+       four pMOS, ILEAK two strings of four pMOS, IRST four strings of three
+       nMOS
+     - each drawn large enough for at most 5 % one sigma
+     - the unit alone spreads 18 % to 26 % (pMOS) and 10 % to 13 % (nMOS)
+       against its neighbour at a fixed gate voltage. A first trial of
+       single long devices (four W 0.42 L 14 pMOS, W 2 L 12 and W 3.5 L 12)
+       met the sigma but changed the mirror ratio with the corner, ISYN 5.06,
+       7.94 and 4.17 nA at tt, ss_cold and ff_hot, so td fell to 19.2 us at
+       ss_cold and tw/td rose to 1.92. The strings carry 5.51, 5.54 and
+       5.53 nA (ISYN) and 7.05, 6.61 and 7.33 nA (IRST)
+     - 24 mismatch samples of single devices at the bias's gate voltages at
+       each corner; schematic transfer testbench of commits ce1c2e0 and
+       ec41fc8
+   * - The leak strings hold four units each, not five
+     - ILEAK about 2.0 nA, set by tready
+     - with five units tready/td was 3.36, 2.94 and 3.85, past the 3.5 of
+       ``neuron_readiness`` at ff_hot. With four it is 2.95, 2.61 and 3.29,
+       with tw/td 1.56, 1.67 and 1.50 and td 27.8, 31.8 and 24.2 us
+     - schematic transfer testbench, ``build/sch_unit2_transfer``
+   * - The neuron's layout weighs the wire on S1 and R1 like that on the
+       membrane and spike nets
+     - not specified
+     - S1 stands at VDD between packets. With the four strings it carried
+       22.8 fF of wiring, whose charge, about 60 fC, reached the membrane at
+       each packet start (about 97 mV). In the extracted ring of commit
+       0d36271, samples 1, 2 and 5 of the first five then fell into a mode
+       in which neuron 1 fires about every 300 us and neurons 2 to 6 follow
+       it within 3 us each. With the weight S1 carries 5.5 fF and R1 6.0 fF
+       (15.1 fF before)
+     - extracted neuron; startup runs of the sign-off run of commit 0d36271,
+       stopped after 15 runs
+   * - A start-up path (SP1, SP2, SD, SI) draws from AD2 while VREP lies low,
+       so that AO charges CR, and turns itself off as VREP rises
+     - not specified (finding C2)
+     - VREP came within 5 mV of its settled value 0.84, 1.08 and 0.65 ms
+       after the end of the supply ramp. With the path and the compensation
+       below it does so after 0.16, 0.12 and 0.19 ms, and the path adds
+       2.8 nA
+     - schematic ring_bias with the supply ramp, before; extracted
+       ``ring_bias`` of commit 32e9169, after
+   * - CR is four units (6.3 pF) behind a 300 kOhm nulling resistor RZ
+     - not specified (finding C1)
+     - the replica loop of the extracted cell of commit ce1c2e0 crossed
+       unity at 142.0, 22.7 and 152.8 kHz with -7.3, 82.0 and -16.1 degrees,
+       and VREP held an oscillation of 2.4 mV peak to peak at 127 kHz after
+       a kick. Now it crosses at 99.3, 18.0 and 86.9 kHz with 55.4, 97.7 and
+       47.7 degrees. Half the OTA tail with five units reached 88, 95 and 81
+       degrees but left VREP 0.44, 0.31 and 0.52 ms to settle
+     - loop testbench's break at AF's gate on the extracted cell, commits
+       ce1c2e0 and 32e9169
+   * - The neuron is laid out in seven rows
+     - a neuron of at most 2,500 um2
+     - two columns of the grown neuron fit the width of ``ring_bias``, and
+       ``pulse_ring`` took 53,064 um2 against 63,430 um2 with five rows
+     - builds of commit cc9ffaa

@@ -407,7 +407,9 @@ def startup(folder, times, neurons, vint, early=1, **options):
                   flags=re.MULTILINE)
     cell = standin(times, neurons, vint, name="pulse_ring", ground="vss",
                    ports="vdd vss ibias kick out1 out2 out3 out4 out5 out6", **options)
-    cell = cell.replace(".ends", "ribias ibias vss 1meg\n.ends")
+    cell = cell.replace(".ends", "ribias ibias vss 1meg\nxbias vss bias\n.ends")
+    # A stand-in bias network holds VREP, which the deck probes
+    cell = ".subckt bias vss\nvvrep vrep vss 0.93\n.ends\n" + cell
     text = text.replace("\n.control\n", f"\n{cell}\n.control\n", 1)
     code, output = simulate(folder, text, "startup.spice")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))

@@ -18,7 +18,7 @@ RECIPE = Recipe(
     turn      = 6.0,
     short     = ("MEM", "SPKB", "PULSE", "X", "SPK", "Z1", "Z0", "S1G",
                  "S2G", "S1", "R1"),
-    steps     = 12000,
+    steps     = 13000,
     wire_cost = 8.0,
     reachable = True,
     fingers   = ("MLA", "MPL3", "MNL3"),
