@@ -1232,7 +1232,10 @@ below with their state.
      - open: ``single_pulse_startup`` is not met. The firing-point sigma of
        13 mV does not explain the spread of the stage delays; the synapse
        source MSYN is one W 0.42 um, L 4 um device at 5 nA, whose current
-       mismatch is the likely cause (not measured yet)
+       mismatch is the likely cause (not measured yet). Changed: the unit
+       spreads 18 % to 26 % against its neighbour, the timing currents are
+       strings of units and the seed offset is clamped, and the runs of
+       section 12.4 settled
    * - P4
      - A neuron half-way through its packet fires at once when the neuron two
        places before it ends its spike: on the schematic at tt, gaps of 0.49
@@ -1270,8 +1273,7 @@ below with their state.
        first fires at 1.2 ms to 1.9 ms. This wait counts in the settling
        figure.
      - minor
-     - open: a precharge of the OTA output was tried on the schematic and
-       not kept
+     - fixed: the start-up path of section 12.1
    * - P7
      - The SENSE net of neuron 6 climbs to ``ring_bias``'s pin and carries
        about 52 fF of wiring, against 10 fF to 23 fF on SENSE1 to SENSE5.
@@ -1280,7 +1282,7 @@ below with their state.
    * - P8
      - The ring exceeds the area row (48,026 um2 against 40,000 um2).
      - major
-     - open: ``area`` is pending. ``ring_bias`` takes 30,783 um2
+     - open: ``area`` is pending at 53,296 um2 (section 12.5)
    * - P9
      - With every OUT loaded by 200 fF instead of 100 fF, the extracted ring
        at tt rotates at 5.237 kHz against 5.219 kHz, with spike widths of
@@ -1320,16 +1322,16 @@ state are listed below.
        leaves about 10 degrees and 1.8 dB. A still VREP with nothing driving
        it does not show margin.
      - major
-     - open: the loop gain of the extracted cell is not measured. A nulling
-       resistor of 200 kOhm in series with CR took the modelled margin from
-       10 to 39 degrees
+     - fixed: the extracted cell had -7.3 and -16.1 degrees at tt and
+       ff_hot and held an oscillation of 2.4 mV. CR of four units behind a
+       300 kOhm resistor gives 55.4, 97.7 and 47.7 degrees, held by
+       ``replica_phase_margin`` (section 12.1)
    * - C2
      - The slow start of VREP takes about 7 of the 13 settling rotations at
        tt and about 9 at ss_cold.
      - major
-     - open: one CR unit to VDD brought VREP to 0.8 V within 0.27 ms to
-       0.49 ms in the reviewer's check, but the MIM grid shares one bottom
-       plate on VSS, so the unit needs a place outside the grid
+     - fixed: a start-up path brings VREP within 5 mV of its level 0.12 ms
+       to 0.22 ms after the ramp, held by ``vrep_start`` (section 12.1)
    * - C3
      - At full steering VB falls 352, 371 and 340 mV below VREP, against one
        packet's reach of 390 mV to 400 mV, 380 mV to 390 mV and 370 mV to
@@ -1870,3 +1872,232 @@ The changes made against the plan are listed below.
      - two columns of the grown neuron fit the width of ``ring_bias``, and
        ``pulse_ring`` took 53,064 um2 against 63,430 um2 with five rows
      - builds of commit cc9ffaa
+   * - The neuron's placement search runs 13,000 steps
+     - not specified
+     - with 12,000 steps the ring held a metal2 hole of less than 0.14 um2
+       that the kit's KLayout deck refused (m2.7), though Magic found none
+     - ``signoff run --only drc`` on builds of commit 5f55425
+
+12.2  Bias loops
+================
+
+The loop testbench measures both loops of ``ring_bias`` at each corner. The
+replica loop is broken at the gate of its follower AF on the extracted cell,
+with VINT held at B and SENSE low. The dc-level loop is taken in two parts,
+the bias network from SENSE to VB in ``.ac`` at B, and the change of the
+mean of SENSE with VB in two runs of six extracted neurons whose VB is held
+5 mV either side of B, with one rotation of delay between them. Its figures
+on the ring of commit ce1c2e0, which held the first trial of the timing
+devices, are listed below (``signoff sim`` of the loop testbench at tt and
+ss_cold). At ff_hot that ring reached no single-pulse window in the
+testbench's closed run, so no figure was printed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain from SENSE to VB at dc
+     - -0.610
+     - -0.761
+     - none
+   * - change of SENSE's mean per volt of VB
+     - 1.538
+     - 0.385
+     - none
+   * - dc-level loop gain
+     - 0.937
+     - 0.293
+     - none
+   * - gain margin at the -180 degree point
+     - 18.7 dB at 832 Hz
+     - 32.1 dB at 838 Hz
+     - none
+
+The dc-level loop's gain stays below 1, so it has no crossover and no phase
+margin, and it is damped without a change. In the ring's own start at tt VB
+fell by 222 mV and undershot its final level by 5.8 mV (2.6 %), against 5.2 %
+from the two-part model. Its figures are printed in every sign-off run but
+hold no row, because a loop gain below 1 leaves the phase margin undefined.
+The replica loop's margins are held by ``replica_phase_margin`` (at least
+45 degrees) and are given in section 12.1. ``vb_ripple`` and the seed offset
+at B are measured by the transfer testbench in the sign-off run.
+
+12.3  Mismatch of the timing currents
+=====================================
+
+The mismatch testbench holds two extracted neurons on one ``ring_bias``,
+forces each membrane in turn and reads ISYN, IRST, ILEAK, IDOWN and the
+firing point of each. The difference of the two neurons over root 2 is the
+mismatch of one neuron against another, without the reference's share. Its
+figures over 30 samples at tt on the extracted cells of commit ce1c2e0 (the
+first trial, single long devices) are listed below, and the rows
+``neuron_isyn_sigma``, ``neuron_irst_sigma`` and ``neuron_ileak_sigma`` hold
+the strings of the present design to 5 % in every sign-off run. The nominal
+ISYN of the testbench agrees with an operating point of the synapse devices
+alone at the same PB within 0.013 %, and a test repeats that comparison on
+the schematic of the strings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - mean
+     - sigma
+   * - ISYN, one neuron against another (%)
+     - -0.32
+     - 3.93
+   * - IRST (%)
+     - 0.18
+     - 3.37
+   * - ILEAK (%)
+     - 0.96
+     - 4.04
+   * - IDOWN (%)
+     - -0.36
+     - 3.05
+   * - firing point (mV)
+     - -0.60
+     - 13.25
+
+The strings give 3.9 %, 4.0 % and 5.0 % for ISYN, IRST and ILEAK in 24
+samples of the devices alone at tt. In a train of packets on the schematic
+neuron, ISYN 10 % higher moved td by -9.3 %, IRST 10 % higher moved tw by
+-8.7 %, ILEAK 10 % higher moved td by -4.6 % and IDOWN 10 % higher moved td
+by 1.3 %, so IDOWN holds no row. The firing point's sigma of 13 mV moves a
+stage delay by about 6 % of a 200 mV gap and is left as it was.
+
+12.4  Start-up
+==============
+
+The extracted ring of commit 5f55425 settled in every run made on it with
+``signoff sim`` of the startup testbench: at tt after 12 rotations, at
+ss_cold after 14 and at ff_hot after 10, and samples 1 to 7 at tt after 5 to
+13 rotations. Its rate at tt was 5.51 kHz and its supply current 1.15 uA.
+The largest stage gap over the median reached 1.28 and the least 0.52
+(sample 7), both in the first rotations of the window, so the stage-gap rows
+stay pending. The sign-off run of the closing commit gives the figures of
+all 30 samples, and the second draw of 30 samples (``--seed 100``) is a score
+outside CI. Before the wire on S1 was weighed (commit 0d36271), samples 1, 2
+and 5 fell into the mode of section 12.1 in which neuron 1 paces the ring
+every 300 us.
+
+12.5  Area
+==========
+
+``pulse_ring`` takes 53,296 um2 against the 40,000 um2 of ``area``, with six
+neurons of 3,300 um2 and a ``ring_bias`` of 30,914 um2. The strings of the
+timing currents add 38 unit devices to each neuron. The three attempts of
+this issue are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Result
+     - Run
+   * - Placement of the multi-unit devices of both cells as fingers, a
+       longer neuron search, and router fixes for the grown neuron
+     - ``ring_bias`` 32,787 to 30,266 um2, the trial neuron 3,043 to
+       2,721 um2, ``pulse_ring`` 48,070 um2 with the trial neuron
+     - builds of branch ``layout`` at commit 0c81631
+   * - The neuron with its strings in seven rows instead of five, and the
+       wire on S1 and R1 weighed
+     - ``pulse_ring`` 63,430 to 53,064 um2, the neuron 3,635 to 3,300 um2
+     - builds of commits cc9ffaa and 3a343f5
+   * - Fewer megohms in ``ring_bias``: no divider (R2 of 47.5 MOhm from
+       SENSE, VREF at 0.86 VREP, RS1 and RS2 2.5 times longer), R1 halved
+       and CB1 of two units
+     - 3,619 um (17 %) less xhigh_po and three MIM units less, with VB's
+       ripple 12.7, 12.1 and 15.6 mV under the SENSE train; not built, as
+       about 3,000 um2 cannot close a gap of 13,300 um2
+     - schematic bias runs under the SENSE train
+
+The row would need a ``ring_bias`` of about 17,000 um2 next to six neurons
+of the present size. The 5 % rule of *amaxon Architecture*, section 3, and
+the area of its section 5.2 cannot both be met with the present structure,
+and the conflict goes back to the plan.
+
+12.6  Findings
+==============
+
+Finding X2 of *Design review of the plan*, section 5, and the findings of
+the reviewer of this issue's changes are listed below. The reviewer had no
+part in the changes, was given the specification, the plan and the
+schematics of commit cc9ffaa, and ran schematic operating points, DC
+sweeps and 30 mismatch samples of the bias network and the timing devices.
+It ran no ring transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - State
+   * - X2
+     - A seed offset at B of dV / 2 minus four firing-point sigmas puts
+       neuron 1's gap near the 0.65 of the margin rows.
+     - major
+     - changed: ``seed_offset_b`` holds DB over the gap that the ring
+       settles to in the same run within 0.1, and the clamp of section 12.1
+       takes D to zero below its knee. Covered by the transfer testbench at
+       three corners and the stage-gap rows over 30 samples in the sign-off
+       run
+   * - R1
+     - The seed and start-up figures first quoted came from the trial
+       neuron.
+     - critical
+     - changed: the figures of sections 12.1 and 12.4 name the commit of
+       the present neuron where they were measured on it
+   * - R2
+     - ``gain_at_steady_state`` is likely to fail at ff_hot, where B lies
+       above the bottom of the gain region.
+     - critical
+     - open: pending, B is not deepened at ff_hot (finding Q1)
+   * - R3
+     - The clamp's knee lay 137 mV below VREP, at the self-firing depth at
+       tt, so D was only 0 mV to 5 mV where the seed stopped firing on its
+       own.
+     - major
+     - changed: NSD holds eight units and the knee lies 155 mV to 170 mV
+       below VREP. No knee fits at ff_hot, where the self-firing depth
+       (200 mV) reaches B; that goes back to the plan with finding Q1
+   * - R4
+     - Unequal drain voltages of MPQS and MQS raised VB at A by 18 mV.
+     - major
+     - fixed: cascodes MPQSC and MQPC, VB at A 1.5 mV to 2.3 mV below VREP
+   * - R5
+     - The shared references spread ISYN by 27 % and IRST / ISYN by 19 %
+       from sample to sample in the schematic.
+     - major
+     - open: the reference branches MPB and MPBN are not enlarged
+   * - R6
+     - The stage-gap rows failed in the first rotations of the window,
+       while VB1 still lagged VB.
+     - major
+     - changed: CB1 of three units (0.15 ms). The least gap of 0.52 in
+       sample 7 keeps the rows pending
+   * - R7
+     - A restart after a lost spike may rest on an ordinary neuron firing
+       on its own.
+     - minor
+     - open: no lost-spike testbench
+   * - R8
+     - CB1 now loads VB through R1.
+     - minor
+     - measured: the dc-level loop's gain margin, section 12.2
+   * - R9
+     - The area row is out of reach with the present neuron.
+     - critical
+     - open: section 12.5
+   * - R10
+     - Packet reach over the floor depth is under four sigma.
+     - minor
+     - open
