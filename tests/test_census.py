@@ -139,11 +139,19 @@ def test_drawn_counts_match_the_extraction(cell):
     assert drawn_counts(BUILD / "mag", cell) == extracted_counts(netlist)
 
 
+def schematic_resistors():
+    schematic = BUILD / "xschem" / "ring_bias.spice"
+    built(schematic)
+    return [device
+            for device in read_netlist(schematic, "ring_bias").devices.values()
+            if device.model.kind == "resistor"]
+
+
 @pytest.mark.parametrize("cell", ["ring_bias", "pulse_ring"])
 def test_one_device_per_schematic_resistor(cell):
     netlist = BUILD / "extracted" / f"{cell}.spice"
     built(netlist)
-    assert extracted_counts(netlist)[RES] == 9
+    assert extracted_counts(netlist)[RES] == len(schematic_resistors())
 
 
 def test_extracted_lengths_meet_the_schematic():
@@ -161,11 +169,8 @@ def test_extracted_lengths_meet_the_schematic():
             scale = 1000 if value.endswith("k") else 1
             lengths[nets] = float(value.rstrip("k")) * scale
 
-    resistors = [device
-                 for device in read_netlist(schematic,
-                                            "ring_bias").devices.values()
-                 if device.model.kind == "resistor"]
-    assert len(resistors) == len(lengths) == 9
+    resistors = schematic_resistors()
+    assert len(resistors) == len(lengths) == 10
     for device in resistors:
         nets = frozenset(device.nets[terminal].lower()
                          for terminal in ("R0", "R1"))

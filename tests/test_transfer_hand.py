@@ -12,12 +12,13 @@ from amaxon.measure import MeasureError
 ROOT      = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "neuron.spice"
 
-# Currents on the unit NB and PB biases of the bench, 5 nA each. A tt
-# operating point with the same sizes gave 5.3, 0.28, 6.6 and 2.1 nA.
-ISYN  = 5.0e-9     # A, one unit pMOS of the PB mirror
+# Currents on the unit NB and PB biases of the bench, 5 nA each. Each
+# timing source is strings of the unit, and a string of n units carries a
+# little more than 1/n of it (5.5 nA for four strings of four at tt)
+ISYN  = 5.5e-9     # A, four strings of four unit pMOS on PB
 IDOWN = 0.25e-9    # A, four nMOS of L 20 um in series on NB, 1/20 unit
-IRST  = 7.0e-9     # A, nMOS W 0.42 L 3.2 on NB, 1.4 units
-ILEAK = 2.1e-9     # A, leak tail nMOS W 0.42 L 10 on NB, folded 1:1
+IRST  = 7.0e-9     # A, four strings of three unit nMOS on NB
+ILEAK = 2.5e-9     # A, two strings of four unit pMOS on PB
 VDD   = 3.3        # V
 SPREAD = 0.25      # relative, catches a factor of 2
 
@@ -85,8 +86,10 @@ def measured(simulation, name):
 def test_delay(simulation):
     td = measured(simulation, "td")
 
-    # Cm, Cfb and the wiring charged through THRESHOLD_DV
-    expected = simulation.total * simulation.dv / (ISYN - IDOWN)
+    # Cm, Cfb and the wiring charged through THRESHOLD_DV, less the charge
+    # that the wiring of S1 brings from VDD when the synapse switches on
+    kick = wire_capacitance(EXTRACTED, "s1") * (VDD - simulation.figures["bias_b_v"])
+    expected = (simulation.total * simulation.dv - kick) / (ISYN - IDOWN)
     assert td == pytest.approx(expected, rel=SPREAD)
 
 
