@@ -1980,9 +1980,16 @@ ss_cold after 14 and at ff_hot after 10, and samples 1 to 7 at tt after 5 to
 13 rotations. Its rate at tt was 5.51 kHz and its supply current 1.15 uA.
 The largest stage gap over the median reached 1.28 and the least 0.52
 (sample 7), both in the first rotations of the window, so the stage-gap rows
-stay pending. The sign-off run of the closing commit gives the figures of
-all 30 samples, and the second draw of 30 samples (``--seed 100``) is a score
-outside CI. Before the wire on S1 was weighed (commit 0d36271), samples 1, 2
+stay pending. In the clean-clone ``.ci/run`` of commit 05ec124 the ring
+settled at tt after 12 rotations, at ss_cold after 14 and at ff_hot after 10,
+and samples 1 to 21 at tt after 6 to 14 rotations. The least stage gap
+reached 0.602 (sample 21) and the largest 1.206 (sample 6). The post script
+printed no figure for sample 19, whose ring was in single-pulse mode, because
+its SENSE count in the window did not match neuron 6's (a listed miss). That
+run had not finished when this was written. The second draw
+(``--seed 100``) was stopped after the nominal run and three samples to
+leave the machine to that run, and all four settled, after 11 to 12
+rotations. Before the wire on S1 was weighed (commit 0d36271), samples 1, 2
 and 5 fell into the mode of section 12.1 in which neuron 1 paces the ring
 every 300 us.
 
