@@ -1982,8 +1982,8 @@ The largest stage gap over the median reached 1.28 and the least 0.52
 (sample 7), both in the first rotations of the window, so the stage-gap rows
 stay pending. In the clean-clone ``.ci/run`` of commit 05ec124 the ring
 settled at tt after 12 rotations, at ss_cold after 14 and at ff_hot after 10,
-and samples 1 to 21 at tt after 6 to 14 rotations. The least stage gap
-reached 0.602 (sample 21) and the largest 1.206 (sample 6). The post script
+and samples 1 to 30 at tt after 6 to 14 rotations. The least stage gap
+reached 0.602 (sample 21) and the largest 1.217 (sample 22). The post script
 printed no figure for sample 19, whose ring was in single-pulse mode, because
 its SENSE count in the window did not match neuron 6's (a listed miss). That
 run had not finished when this was written. The second draw
