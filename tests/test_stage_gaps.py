@@ -157,7 +157,7 @@ def test_stage_gaps_of_the_tt_run_against_its_edges():
     assert high > 1 > low
     assert 0.5 <= low and high <= 1.5
 
-    # Gaps by hand from each neuron's own edges
+    # The same gaps again, from each neuron's own edges
     gaps = []
     for neuron, found in enumerate(edges):
         following = edges[(neuron + 1) % 6]
