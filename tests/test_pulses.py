@@ -308,6 +308,37 @@ def test_sense_leading_its_neuron(lead, passes):
             sense_span(columns["time"], columns["sense"], window, LEVEL, 6)
 
 
+@pytest.mark.parametrize("short", [0.3, 0.45])
+def test_sense_edge_just_before_a_window_that_starts_at_neuron_1(short):
+    # Sample 19 at tt in the clean-clone run of commit 05ec124: the window
+    # starts at neuron 1 just after a short gap from neuron 6, so neuron 6's
+    # edge and its copy on SENSE lie within half a stage delay before the
+    # window. Only the neuron's own edges in the window are to be followed.
+    gaps = np.array(([TD] * 5 + [short * TD]) * 4 + [TD] * (6 * ROTATIONS - 1))
+    times, neurons = ring(gaps)
+    columns = waves(times, neurons, times[-1] + 2 * TD)
+    edges = [rising_edges(columns["time"], columns[name], LEVEL) for name in OUTPUTS]
+    window = single_pulse_window(edges, columns["time"][-1])
+    assert window.start == pytest.approx(times[24], abs=STEP / 4)
+    assert window.neurons[0] == 1
+    first, last, rotations = sense_span(columns["time"], columns["sense"],
+                                        window, LEVEL, 6)
+    assert first == pytest.approx(times[29] + DELAY, abs=STEP / 4)
+    assert rotations == window.rotations
+    assert last - first == pytest.approx(rotations * PERIOD, abs=1e-9)
+
+
+def test_sense_with_an_extra_edge_inside_the_window_fails(run):
+    columns, window = run
+    sense = columns["sense"].copy()
+    time = columns["time"]
+    # A spike of its own on SENSE, half a period after one of OUT6's
+    inside = (time > FIRST + 20.5 * PERIOD) & (time < FIRST + 20.5 * PERIOD + WIDTH)
+    sense[inside] = VDD
+    with pytest.raises(MeasureError, match="SENSE"):
+        sense_span(time, sense, window, LEVEL, 6)
+
+
 def test_sense_that_copies_another_neuron_fails(run):
     columns, window = run
     with pytest.raises(MeasureError, match="SENSE"):

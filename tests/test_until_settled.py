@@ -239,6 +239,21 @@ def test_vint_spike_with_no_net_move_holds_the_end(tmp_path, rotation):
     assert reference(times, neurons, vint) == expected
 
 
+@pytest.mark.parametrize("lone", [1, 3])
+def test_single_edge_between_two_sense_edges_is_recorded(tmp_path, lone):
+    # Sample 4 at tt in the clean-clone run of commit 05ec124: when only one
+    # neuron fires between two SENSE edges, its edge must still be recorded.
+    # Neuron 6 fires first here, once on its own or three times before the
+    # ring takes up its order.
+    neurons = np.concatenate((np.full(lone, 6), np.arange(6 * MOST) % 6 + 1))
+    between = np.concatenate((np.full(lone, PERIOD), gaps(MOST)))
+    times, neurons = ring(between, neurons)
+    vint = still(times, neurons)
+    found = ending(tmp_path, times, neurons, vint)
+    assert found == reference(times, neurons, vint)
+    assert found[1] > 0
+
+
 # ------------------------------------------------------------------------------
 # Stage gaps
 # ------------------------------------------------------------------------------

@@ -311,14 +311,17 @@ def sense_span(time, sense, window, level, neuron):
     time, sense = _trace(time, sense)
     found = rising_edges(time, sense, level)
     limit = window.stage_delay / 2
-    found = found[(found >= window.start - limit) & (found <= window.stop + limit)]
     expected = window.times[window.neurons == neuron]
+    if expected.size < 2:
+        raise MeasureError(f"fewer than 2 edges of neuron {neuron} in the window")
+    # The span is that of the neuron's own edges: the edge of the neuron just
+    # before a window that starts at the next neuron can lie within half a
+    # stage delay of the window's start, and so can its copy on SENSE.
+    found = found[(found >= expected[0] - limit) & (found <= expected[-1] + limit)]
     if found.size != expected.size or np.any(np.abs(found - expected) >= limit):
         raise MeasureError(f"SENSE has {found.size} rising edges in the window, "
                            f"which do not follow the {expected.size} of "
                            f"neuron {neuron}")
-    if found.size < 2:
-        raise MeasureError("fewer than 2 SENSE edges in the window")
     return float(found[0]), float(found[-1]), found.size - 1
 
 

@@ -28,6 +28,14 @@ vmem2  xn2.mem force 0
 * and the xhigh_po body model overflowed.
 .nodeset v(xbias.vref)=0.38 v(xbias.rt)=0.92
 
+* Every operating point here still falls back to gmin stepping. With the
+* default solver its Newton steps overflowed the xhigh_po body model
+* (1.2e200 V squared) in sample 21 of the clean-clone run of commit 05ec124,
+* an error that voids the run. KLU gave the same figures to seven digits on
+* that sample without the overflow. Source stepping in place of gmin stepping
+* gave ISYN 1.2 % lower, and with 50 steps other states of the bias network.
+.option klu
+
 .control
 
 * ------------------------------------------------------------------------------

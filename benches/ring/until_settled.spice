@@ -55,10 +55,16 @@ let after         = 2
 * Transient
 * ------------------------------------------------------------------------------
 
-* A stop at the operating point would make resume start a new transient in
+* The supply and IBIAS start from zero, so every node of the ring starts at
+* 0 V and the run starts from that state (uic) in place of an operating
+* point. The operating point at zero supply fell back to gmin stepping, whose
+* Newton steps overflowed the xhigh_po body model (2.9e210 V squared) at
+* ss_cold in the clean-clone run of commit 05ec124; ngspice printed an error
+* and the run was void.
+* A stop at the first time point would make resume start a new transient in
 * a plot of its own, so the first stop waits for one step.
 stop after 2
-tran $&ring_step $&ring_cap
+tran $&ring_step $&ring_cap uic
 
 * Nodes read at every SENSE edge
 foreach node out1 out2 out3 out4 out5 out6 xdut.sense xdut.vint
@@ -131,7 +137,13 @@ while 1
   if burst gt 0
     let edge_count = 0
   else
-    if batch_count gt 0
+    * sortorder of a single value gives a scalar, which cannot be indexed
+    if batch_count eq 1
+      let edge_time[edge_count] = batch_time[0]
+      let edge_cell[edge_count] = batch_cell[0]
+      let edge_count = edge_count + 1
+    end
+    if batch_count gt 1
       let batch_order = sortorder(batch_time[0, batch_count - 1])
       let index = 0
       while index lt batch_count
