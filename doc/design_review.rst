@@ -1984,14 +1984,98 @@ stay pending. In the clean-clone ``.ci/run`` of commit 05ec124 the ring
 settled at tt after 12 rotations, at ss_cold after 14 and at ff_hot after 10,
 and samples 1 to 30 at tt after 6 to 14 rotations. The least stage gap
 reached 0.602 (sample 21) and the largest 1.217 (sample 22). The post script
-printed no figure for sample 19, whose ring was in single-pulse mode, because
-its SENSE count in the window did not match neuron 6's (a listed miss). That
-run had not finished when this was written. The second draw
-(``--seed 100``) was stopped after the nominal run and three samples to
-leave the machine to that run, and all four settled, after 11 to 12
-rotations. Before the wire on S1 was weighed (commit 0d36271), samples 1, 2
-and 5 fell into the mode of section 12.1 in which neuron 1 paces the ring
-every 300 us.
+printed no figure for sample 19, whose ring was in single-pulse mode, and
+three errors voided other runs (section 12.4.1). Before the wire on S1 was
+weighed (commit 0d36271), samples 1, 2 and 5 fell into the mode of section
+12.1 in which neuron 1 paces the ring every 300 us.
+
+In the clean-clone ``.ci/run`` of commit 7f57c4f (84 minutes on this
+machine's eight cores, beside a second job at the lowest priority) the
+verdict was SIGNOFF OPEN. The ring settled in all 30 samples at tt, after 6
+to 14 rotations, and at tt, ss_cold and ff_hot after 12, 14 and 10. The
+rate was 5.04 kHz to 6.59 kHz (4.996 kHz to 6.557 kHz by FFT), the supply
+current 0.814 uA to 1.679 uA and the least amplitude 3.16 V. ``vb_ripple``
+was 8.48 mV to 10.3 mV, ``seed_offset_b`` -0.0005 to 0.0015, the least
+folded headroom 0.430 V, ``vrep_start`` 0.143 ms to 0.220 ms and the
+replica's phase margin 48.1 to 97.9 degrees. The largest stage gap over
+the median was 1.217 (sample 22) and the least 0.564, 0.602 and 0.608
+(samples 19, 21 and 30), under the 0.65 of ``neuron_stage_gap_low``; at the
+corners the gaps lay between 0.796 and 1.074. ``gain_b`` was 1.123 at
+ff_hot. The mismatch testbench gave sigmas of 3.76 % (ISYN), 2.56 % (IRST)
+and 5.76 % (ILEAK). Those unmet rows stay pending.
+
+12.4.1  Errors of the clean-clone run of commit 81f515c
+------------------------------------------------------
+
+The project's CI run of commit 81f515c failed after 4,487 s on the first
+three errors below, and the logs of the clean-clone ``.ci/run`` of commit
+05ec124 on this machine hold all four. None came from the ring; each voided
+a run or a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Error
+     - Cause and change
+     - Test or run
+   * - ngspice printed "2.93455e+210, 2 out of range for ^" in the startup
+       run at ss_cold and in the transfer testbench's ring run at ss_cold,
+       so every startup row at ss_cold and the bias rows there had no
+       value.
+     - The operating point at zero supply fell back to gmin stepping, whose
+       Newton steps overflowed the body model of an xhigh_po resistor. The
+       supply and IBIAS start from zero, so each ring run now starts from
+       all nodes at 0 V (``uic``) in place of an operating point. On the
+       extracted ``ring_bias`` of commit 7f57c4f alone, with SENSE low,
+       VREP crossed 0.5 V within 0.02 us of the same time from ``uic`` and
+       from the operating point at tt, ss_cold and ff_hot (51 us to 60 us
+       after the start of the ramp), and 0.9 V within 0.3 us at tt and
+       ss_cold (VREP settles at 0.89 V at ff_hot).
+     - ``signoff sim`` of the startup and transfer testbenches at ss_cold
+       on commit 7f57c4f: no error, figures below
+   * - "indexing a scalar (batch_order)" in the ring run of sample 4 at
+       tt, twice.
+     - When one neuron alone fired between two SENSE edges, the ending
+       script sorted a single value, and ngspice's sortorder gives a scalar
+       that cannot be indexed. The edge was not recorded. A lone edge is
+       now copied without sorting.
+     - ``test_single_edge_between_two_sense_edges_is_recorded`` (fails on
+       the script of commit 81f515c); sample 4 settled after 11 rotations
+       in ``signoff sim`` on commit 7f57c4f
+   * - The post script printed no figure for sample 19 at tt ("SENSE has 20
+       rising edges in the window, which do not follow the 19 of neuron
+       6").
+     - The window started at neuron 1, 13.6 us after neuron 6, within half
+       a stage delay (13.9 us), so SENSE's copy of that earlier edge fell
+       inside the span searched while neuron 6's edge lay outside the
+       window. SENSE is now followed from half a stage delay before
+       neuron 6's first edge in the window to half a stage delay after its
+       last.
+     - ``test_sense_edge_just_before_a_window_that_starts_at_neuron_1``
+       (fails on the script of commit 81f515c); on the data of the
+       clean-clone run of commit 05ec124 sample 19 gives settle_rotations
+       8, gap_low 0.563 and gap_high 1.114
+   * - "1.21756e+200, 2 out of range for ^" in sample 21 of the mismatch
+       testbench.
+     - Every operating point of that testbench falls back to gmin stepping.
+       The testbench now solves with KLU, which gave the same figures to
+       seven digits on sample 21 without the overflow. Source stepping in
+       place of gmin stepping gave ISYN 1.2 % lower, and with 50 steps
+       other states of the bias network, so it was not taken.
+     - decks of sample 21 with each solver, on the cells of the clean-clone
+       run of commit 05ec124
+
+``signoff sim`` of the startup testbench on commit 7f57c4f gave, at
+ss_cold, 14 rotations to single-pulse mode, 5.04 kHz (4.996 kHz by FFT),
+0.814 uA, 3.16 V, stage gaps 0.796 to 1.074 and ``vrep_start`` 0.143 ms; at
+ff_hot 10 rotations, 6.59 kHz, 1.679 uA, 3.26 V, gaps 0.821 to 1.051 and
+0.220 ms; at tt 12 rotations, 5.69 kHz and 0.180 ms; and in samples 1 to 4
+at tt 11 to 12 rotations with gaps 0.723 to 1.135. Its transfer testbench at
+ss_cold gave ``vb_ripple`` 8.48 mV, ``db_ratio`` -0.0005, the least folded
+headroom 0.430 V, ``gain_b`` 0.031 and replica error 1.59 mV; the extracted
+tw/td there was 2.002 and td over the schematic's 0.893, which keep the
+neuron's rows pending.
 
 12.5  Area
 ==========
@@ -2067,7 +2151,8 @@ It ran no ring transient.
      - ``gain_at_steady_state`` is likely to fail at ff_hot, where B lies
        above the bottom of the gain region.
      - critical
-     - open: pending, B is not deepened at ff_hot (finding Q1)
+     - open: pending, B is not deepened at ff_hot (finding Q1);
+       ``gain_b`` 1.123 there in the clean-clone run of commit 7f57c4f
    * - R3
      - The clamp's knee lay 137 mV below VREP, at the self-firing depth at
        tt, so D was only 0 mV to 5 mV where the seed stopped firing on its
@@ -2089,8 +2174,9 @@ It ran no ring transient.
      - The stage-gap rows failed in the first rotations of the window,
        while VB1 still lagged VB.
      - major
-     - changed: CB1 of three units (0.15 ms). The least gap of 0.52 in
-       sample 7 keeps the rows pending
+     - changed: CB1 of three units (0.15 ms). The least gaps of 0.564,
+       0.602 and 0.608 (samples 19, 21 and 30 in the clean-clone run of
+       commit 7f57c4f) keep the rows pending
    * - R7
      - A restart after a lost spike may rest on an ordinary neuron firing
        on its own.
