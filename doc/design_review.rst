@@ -2004,6 +2004,15 @@ corners the gaps lay between 0.796 and 1.074. ``gain_b`` was 1.123 at
 ff_hot. The mismatch testbench gave sigmas of 3.76 % (ISYN), 2.56 % (IRST)
 and 5.76 % (ILEAK). Those unmet rows stay pending.
 
+The second draw, ``signoff sim`` of the startup testbench at tt with 30
+samples and ``--seed 100`` on commit 7f57c4f outside CI, is a score and not
+a gate: 30 of 30 samples settled, after 8 to 13 rotations. Its least stage
+gaps over the median were 0.646 and 0.649 (samples 8 and 4 of that draw)
+and its largest 1.410 (sample 8). Samples 1 to 7 and the nominal run were
+run a second time with ``--samples 7``, because their first runs, at the
+lowest priority beside the clean-clone run, passed the testbench's
+45 minutes and were stopped.
+
 12.4.1  Errors of the clean-clone run of commit 81f515c
 ------------------------------------------------------
 
