@@ -2013,8 +2013,8 @@ run a second time with ``--samples 7``, because their first runs, at the
 lowest priority beside the clean-clone run, passed the testbench's
 45 minutes and were stopped.
 
-12.4.1  Errors of the clean-clone run of commit 81f515c
-------------------------------------------------------
+12.4.1  Errors of the CI run of commit 81f515c
+----------------------------------------------
 
 The project's CI run of commit 81f515c failed after 4,487 s on the first
 three errors below, and the logs of the clean-clone ``.ci/run`` of commit
