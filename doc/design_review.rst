@@ -2203,3 +2203,21 @@ It ran no ring transient.
      - Packet reach over the floor depth is under four sigma.
      - minor
      - open
+
+12.7  Crossings
+===============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - State
+   * - K1
+     - ss devices at 85 C with low resistors and capacitors fail the spike
+       amplitude on OUT6; ff devices at 85 C with high resistors and
+       capacitors fail the steady-state gain.
+     - major
+     - open: listed in pending

@@ -18,6 +18,12 @@ table below.
 | `ring_bias`  | bias mirrors, stage replica, dc-level sensing and integrator, seed offset |
 | `pulse_ring` | six `neuron`, one `ring_bias`, guard ring and pins |
 
+The ring's figures hold with 100 fF on each OUT pin. OUT6 shares its
+current-limited buffer with the line that drives the bias divider, so its high
+level is the lowest of the six and, with a lighter load, its rising edge can
+fall back across VDD/2 in some mismatch samples; a logic input on OUT6 should
+have hysteresis.
+
 Every device is a 3.3 V part of sky130A. The specification of the ring, with
 its corners and limits, is `signoff/pulse_ring.limits.toml`.
 
